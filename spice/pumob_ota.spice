@@ -15,14 +15,16 @@ xm2b fold_n inn tail tail sg13_hv_pmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.
 
 * current control: sense pair
 * 1 uA per side from two fifths of a bias unit; 64 um2 each, because the 8:1 mirrors and K = 3
-* multiply their flicker noise by 24 into the output
+* multiply their flicker noise by 24 into the output. Bulk on tail, in the input pairs' well.
 xm_stail stail vbp vdd vdd sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xm9 sd_p inp stail stail sg13_hv_pmos w=16u l=4u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
-xm10 sd_n inn stail stail sg13_hv_pmos w=16u l=4u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xm9 sd_p inp stail tail sg13_hv_pmos w=16u l=4u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xm10 sd_n inn stail tail sg13_hv_pmos w=16u l=4u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 
 * current control: steering mirrors
-* C:D = 8:1 as published; l=8u strong inversion, because flicker current of a long device is low
-* and these gates see no signal-path pole of concern
+* C:D = 8:1 as published; l=8u strong inversion, because flicker current of a long device is low.
+* The long gates put a pole of this path below the unity-gain frequency: Gm falls from 0.98 mS at
+* 10 kHz to 0.76 mS at 6 MHz at tt, so the steering helps gain and noise only at low frequency.
+* With the sense pair these are the four largest noise sources of the buffer.
 xm7a sd_p sd_p vss vss sg13_hv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm7b dp_n sd_p vss vss sg13_hv_nmos w=8u l=8u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u
 xm8a sd_n sd_n vss vss sg13_hv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -50,14 +52,4 @@ xm6n pm_n pd vdd vdd sg13_hv_pmos w=22u l=1u ng=2 as=7.48p ad=4.18p ps=45.36u pd
 xm7p pd vbpc pm_p vdd sg13_hv_pmos w=96u l=1u ng=8 as=21.84p ad=18.24p ps=123.6u pd=99.04u
 xm7n out vbpc pm_n vdd sg13_hv_pmos w=96u l=1u ng=8 as=21.84p ad=18.24p ps=123.6u pd=99.04u
 
-* wire load
-c_w1 tail vss 15f
-c_w2 fold_p vss 15f
-c_w3 fold_n vss 15f
-c_w4 dp_p vss 10f
-c_w5 dp_n vss 10f
-c_w6 pd vss 10f
-c_w7 out vss 20f
-c_w8 sd_p vss 3f
-c_w9 sd_n vss 3f
 .ends

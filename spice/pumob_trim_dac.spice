@@ -30,6 +30,9 @@ xp5 fold_p d5 s5 vdd sg13_hv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u p
 * half-step cell
 * The search keeps a trial bit while the output is low, so it truncates toward lower codes. The full
 * bit-0 current into fold_p in trim mode pulls the output down half a step, so the search rounds.
+* one unit, as bit 0
+xsh sh vbp vdd vdd sg13_hv_pmos w=3u l=4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* switch as bit 0's
 xnh fold_p trim_b sh vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * standing sinks
@@ -38,9 +41,4 @@ xnh fold_p trim_b sh vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68
 xk_p fold_p vbn vss vss sg13_hv_nmos w=60u l=2u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u
 xk_n fold_n vbn vss vss sg13_hv_nmos w=60u l=2u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u
 
-* wire load
-c_w1 s5 vss 10f
-c_w2 s4 vss 6f
-c_w3 fold_p vss 20f
-c_w4 fold_n vss 20f
 .ends
