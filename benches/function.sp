@@ -14,7 +14,7 @@ vddl vdd_logic 0 pwl(0 0 5u {vdd_logic})
 vfunction function_run 0 {vdd_logic}
 xbench vdd_logic 0 function_run clk en trim_mode sel1 sel0 tc5 tc4 tc3 tc2 tc1 tc0 cmp
 + ch_en3 ch_en2 ch_en1 ch_en0 trim enable dac5 dac4 dac3 dac2 dac1 dac0
-+ tr5 tr4 tr3 tr2 tr1 tr0 ph3 ph2 ph1 ph0 pumob_ctrl_tester_cosim
++ tr5 tr4 tr3 tr2 tr1 tr0 pad_force ph3 ph2 ph1 ph0 pumob_ctrl_tester_cosim
 
 * buffer
 xdut vdd 0 vdd_logic in0 in1 in2 in3 pad cmp ch_en0 ch_en1 ch_en2 ch_en3 trim enable
@@ -50,21 +50,29 @@ rguard guard 0 1meg
 rpad pad padc 50
 cpad padc 0 20p
 
+* tester relay onto the pad
+* While the macro is disabled and in trim mode the tester drives the pad through 10 kohm from a level
+* away from the follower's outputs, to show that the pad is released.
+vforce force_src 0 pwl(0 0 5u 1.5)
+rforce force_src force_mid 10k
+sforce force_mid pad pad_force 0 relay
+.model relay sw vt=0.5 vh=0.1 ron=10 roff=1e12
+
 .control
 set num_threads=1
-save v(vdd) v(vdd_logic) v(src0) v(src1) v(src2) v(src3) v(in2) v(pad)
+save v(vdd) v(vdd_logic) v(src0) v(src1) v(src2) v(src3) v(in2) v(pad) v(force_src) v(force_mid)
 + v(tr5) v(tr4) v(tr3) v(tr2) v(tr1) v(tr0) v(ph3) v(ph2) v(ph1) v(ph0)
 + v(xdut.xmux.g0) v(xdut.xmux.g1) v(xdut.xmux.g2) v(xdut.xmux.g3)
 + v(xdut.xsw.g_fb) v(xdut.xsw.g_cm_p) v(xdut.xsw.g_cm_n)
 
 * run the sequence
 * trtol stays at the 1 that XSPICE sets. With 3 the supply ramp stopped with a too-small timestep at ss_cold.
-tran 2u 657u
+tran 2u 507u
 
 * write the waveforms
 set wr_singlescale
 set wr_vecnames
-wrdata function.txt v(vdd) v(vdd_logic) v(src0) v(src1) v(src2) v(src3) v(in2) v(pad)
+wrdata function.txt v(vdd) v(vdd_logic) v(src0) v(src1) v(src2) v(src3) v(in2) v(pad) v(force_src) v(force_mid)
 + v(tr5) v(tr4) v(tr3) v(tr2) v(tr1) v(tr0) v(ph3) v(ph2) v(ph1) v(ph0)
 + v(xdut.xmux.g0) v(xdut.xmux.g1) v(xdut.xmux.g2) v(xdut.xmux.g3)
 + v(xdut.xsw.g_fb) v(xdut.xsw.g_cm_p) v(xdut.xsw.g_cm_n)

@@ -9,11 +9,12 @@ module pumob_tester (
     output logic       trim_mode,
     output logic [1:0] sel,
     output logic [5:0] trim_code,
+    output logic       pad_force,
     output logic [3:0] phase
 );
 
     localparam int unsigned HALF_PERIOD = 25_000;
-    localparam int unsigned SEARCH_EDGES = 9;
+    localparam int unsigned SEARCH_EDGES = 6;
 
     localparam logic [3:0] DISABLED = 4'd0;
     localparam logic [3:0] IDLE = 4'd1;
@@ -26,6 +27,7 @@ module pumob_tester (
 
     bit use_function;
     logic [5:0] start_result;
+    int unsigned result_edge;
 
     initial begin
         // Change no output at time zero, since d_cosim can drop changes made then
@@ -35,6 +37,7 @@ module pumob_tester (
         trim_mode = 1'b0;
         sel = 2'd0;
         trim_code = 6'b100000;
+        pad_force = 1'b0;
         phase = DISABLED;
 
         // Pick the sequence from the plusarg or the select pin
@@ -45,8 +48,11 @@ module pumob_tester (
             $display("tester: trim sequence");
 
         // Enable
+        // The function sequence drives the pad through its relay while the macro is disabled.
         if (use_function) begin
+            pad_force = 1'b1;
             #(20_000 - 1);
+            pad_force = 1'b0;
             en = 1'b1;
             phase = IDLE;
             #20_000;
@@ -57,21 +63,28 @@ module pumob_tester (
         end
 
         // Run the search
-        // The first rising edge comes half a period after trim_mode, so that the
-        // synchroniser never sees its reset released on a clock edge.
+        // trim_mode leads the first rising edge by half a period, its setup time to clk. The
+        // result is read after the sixth edge, and the edge that changed it is reported.
         trim_mode = 1'b1;
+        pad_force = use_function;
         phase = SEARCH;
         start_result = trim_result;
+        result_edge = 0;
         for (int edge_count = 1; edge_count <= SEARCH_EDGES; edge_count++) begin
             #HALF_PERIOD clk = 1'b1;
             #HALF_PERIOD clk = 1'b0;
-            if (trim_result !== start_result)
-                break;
+            if (result_edge == 0 && trim_result !== start_result)
+                result_edge = edge_count;
         end
+        if (result_edge != 0)
+            $display("tester: trim_result changed on edge %0d", result_edge);
+        else
+            $display("tester: trim_result unchanged after %0d edges", SEARCH_EDGES);
 
         // Stop the clock, then leave trim mode with the result
         #5_000;
         trim_mode = 1'b0;
+        pad_force = 1'b0;
         trim_code = trim_result;
         $display("tester: trim_result = %b at %0t ps", trim_result, $time);
 
@@ -181,6 +194,7 @@ module pumob_ctrl_tester (
     output logic       tester_trim_mode,
     output logic [1:0] tester_sel,
     output logic [5:0] tester_trim_code,
+    output logic       tester_pad_force,
     output logic [3:0] phase
 );
 
@@ -197,6 +211,7 @@ module pumob_ctrl_tester (
         .trim_mode(tester_trim_mode),
         .sel(tester_sel),
         .trim_code(tester_trim_code),
+        .pad_force(tester_pad_force),
         .phase
     );
 

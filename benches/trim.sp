@@ -12,7 +12,7 @@ vddl vdd_logic 0 {vdd_logic}
 * control logic and tester, trim sequence
 xbench vdd_logic 0 0 clk en trim_mode sel1 sel0 tc5 tc4 tc3 tc2 tc1 tc0 cmp
 + ch_en3 ch_en2 ch_en1 ch_en0 trim enable dac5 dac4 dac3 dac2 dac1 dac0
-+ tr5 tr4 tr3 tr2 tr1 tr0 ph3 ph2 ph1 ph0 pumob_ctrl_tester_cosim
++ tr5 tr4 tr3 tr2 tr1 tr0 pad_force ph3 ph2 ph1 ph0 pumob_ctrl_tester_cosim
 
 * buffer
 xdut vdd 0 vdd_logic in0 in1 in2 in3 pad cmp ch_en0 ch_en1 ch_en2 ch_en3 trim enable
@@ -43,18 +43,18 @@ cpad padc 0 20p
 
 .control
 set num_threads=1
-save v(vdd_logic) v(src) v(pad) v(tr5) v(tr4) v(tr3) v(tr2) v(tr1) v(tr0) v(ph3) v(ph2) v(ph1) v(ph0)
+save v(vdd_logic) v(src) v(pad) v(xdut.vcm) v(tr5) v(tr4) v(tr3) v(tr2) v(tr1) v(tr0) v(ph3) v(ph2) v(ph1) v(ph0)
 
 * run the sequence
 * XSPICE lowers trtol to 1 for the whole circuit, which costs about 30 % more CPU time than 3.
 * A trtol of 7 stopped the run with a too-small timestep at the mux closing delay after trim mode.
 set xtrtol=3
-tran 2u 567u
+tran 2u 420u
 
 * write the waveforms
 set wr_singlescale
 set wr_vecnames
-wrdata trim.txt v(vdd_logic) v(src) v(pad) v(tr5) v(tr4) v(tr3) v(tr2) v(tr1) v(tr0) v(ph3) v(ph2) v(ph1) v(ph0)
+wrdata trim.txt v(vdd_logic) v(src) v(pad) v(xdut.vcm) v(tr5) v(tr4) v(tr3) v(tr2) v(tr1) v(tr0) v(ph3) v(ph2) v(ph1) v(ph0)
 .endc
 
 .end

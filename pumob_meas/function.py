@@ -1,17 +1,21 @@
-"""Tracking, switch overlap and mux kick of the function sequence."""
+"""Tracking, switch overlap, mux kick and pad release of the function sequence."""
 
 from itertools import combinations
 
 from .logs import MeasureError, main, table
-from .trim import PHASE_BITS, column, logic_threshold, phase_mean, words
+from .trim import PHASE_BITS, SEARCH, WINDOW, column, logic_threshold, phase_mean, phase_span, words
 
 TABLE = "function.txt"
 
+DISABLED = 0
 CHANNEL0 = 6
 CHANNELS = 4
 KICK_CHANNEL = 2
 
 MUX_GATES = [f"g{channel}" for channel in range(CHANNELS)]
+# tester relay onto the pad
+FORCE_OHMS = 10e3
+
 SWITCH_GATES = {"fb": "v(xdut.xsw.g_fb)", "cm_p": "v(xdut.xsw.g_cm_p)", "cm_n": "v(xdut.xsw.g_cm_n)"}
 
 
@@ -88,6 +92,27 @@ def kick(columns, supply):
     return {"kick_mv": max(excursions) * 1e3}
 
 
+def pad_release(times, columns, phases):
+    """Current that the macro draws from the tester's relay while disabled and in trim mode."""
+    source = column(columns, "v(force_src)")
+    relay = column(columns, "v(force_mid)")
+    current = [(s - r) / FORCE_OHMS for s, r in zip(source, relay)]
+    off = phase_mean(times, current, phases, DISABLED) * 1e6
+    trim = phase_mean(times, current, phases, SEARCH) * 1e6
+    return {"pad_current_off_ua": off, "pad_current_trim_ua": trim, "pad_release_ua": max(abs(off), abs(trim))}
+
+
+def pad_excursion(times, pad, phases):
+    """How far the pad leaves the span between its held and its settled level after trim mode ends."""
+    start, end = phase_span(times, phases, CHANNEL0)
+    held = pad[times.index(start)]
+    settled = phase_mean(times, pad, phases, CHANNEL0)
+    low, high = min(held, settled), max(held, settled)
+    window = [value for time, value in zip(times, pad) if start <= time <= end - WINDOW]
+    beyond = max(max(low - value, value - high) for value in window)
+    return {"pad_excursion_mv": max(beyond, 0.0) * 1e3}
+
+
 def function_figures(columns):
     times = column(columns, "time")
     supply = column(columns, "v(vdd)")
@@ -95,6 +120,8 @@ def function_figures(columns):
     figures = tracking(times, column(columns, "v(pad)"), columns, phases)
     figures.update(overlaps(times, columns, supply))
     figures.update(kick(columns, supply))
+    figures.update(pad_release(times, columns, phases))
+    figures.update(pad_excursion(times, column(columns, "v(pad)"), phases))
     return figures
 
 

@@ -1,5 +1,7 @@
 """Offsets of the trim sequence and the time of its last decision."""
 
+import re
+
 from .logs import MeasureError, main, table
 
 TABLE = "trim.txt"
@@ -85,6 +87,15 @@ def sixth_decision(times, phases, results):
     return trimmed - DECISION_TO_TRIMMED
 
 
+def result_edge(text):
+    """Clock edge on which the tester saw trim_result change, or None where it kept its reset value."""
+    changed = re.findall(r"(?m)^tester: trim_result changed on edge (\d+)$", text)
+    unchanged = re.search(r"(?m)^tester: trim_result unchanged after \d+ edges$", text)
+    if len(changed) + bool(unchanged) != 1:
+        raise MeasureError("the log does not tell on which edge trim_result changed")
+    return int(changed[0]) if changed else None
+
+
 def trim_figures(columns):
     times = column(columns, "time")
     threshold = logic_threshold(columns)
@@ -98,7 +109,9 @@ def trim_figures(columns):
     code_low = phase_mean(times, error, phases, CODE_LOW) * 1e3
     code_high = phase_mean(times, error, phases, CODE_HIGH) * 1e3
     _, trimmed_end = phase_span(times, phases, TRIMMED)
+    vcm = phase_mean(times, column(columns, "v(xdut.vcm)"), phases, SEARCH)
     return {
+        "vcm_v": vcm,
         "offset_untrimmed_mv": untrimmed,
         "offset_trimmed_mv": abs(trimmed),
         "offset_trimmed_signed_mv": trimmed,
@@ -114,7 +127,11 @@ def trim_figures(columns):
 def measure(text, name=TABLE):
     if "tester: trim sequence" not in text:
         raise MeasureError("the log does not show the tester's trim sequence")
-    return trim_figures(table(name))
+    figures = trim_figures(table(name))
+    edge = result_edge(text)
+    if edge is not None:
+        figures["result_edge"] = edge
+    return figures
 
 
 if __name__ == "__main__":

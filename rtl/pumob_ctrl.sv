@@ -18,8 +18,6 @@ module pumob_ctrl (
     localparam logic [5:0] MID_SCALE = 6'b100000;
 
     logic       search_run;
-    logic [1:0] sync;
-    logic       started;
     logic [5:0] code;
     logic [5:0] trial;
     logic [5:0] decided;
@@ -40,26 +38,16 @@ module pumob_ctrl (
     // The code is forced to zero while disabled, so that an unknown trim_code never reaches an output.
     assign dac = en ? (trim_mode ? code : trim_code) : 6'b000000;
 
-    // Synchronise trim mode
-    always_ff @(posedge clk or negedge search_run) begin
-        if (!search_run)
-            sync <= 2'b00;
-        else
-            sync <= {sync[0], 1'b1};
-    end
-
     // Decide one bit a clock
+    // The search register rests at the first trial, so 100000 reaches the DAC as soon as trim_mode
+    // rises, and the first rising edge decides bit 5. trim_mode has a setup time to clk and is not
+    // synchronised, since its release also clears the search.
     assign decided = cmp ? (code & ~trial) : code;
 
     always_ff @(posedge clk or negedge search_run) begin
         if (!search_run) begin
-            started <= 1'b0;
-            code    <= MID_SCALE;
-            trial   <= 6'b000000;
-        end else if (sync[1] && !started) begin
-            started <= 1'b1;
-            code    <= MID_SCALE;
-            trial   <= MID_SCALE;
+            code  <= MID_SCALE;
+            trial <= MID_SCALE;
         end else if (trial != 6'b000000) begin
             code  <= decided | (trial >> 1);
             trial <= trial >> 1;
@@ -67,6 +55,7 @@ module pumob_ctrl (
     end
 
     // Keep the result of a complete search
+    // Bit 0 is decided on the sixth edge, which also writes the result.
     always_ff @(posedge clk or negedge en) begin
         if (!en)
             trim_result <= MID_SCALE;

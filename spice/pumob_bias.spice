@@ -48,21 +48,12 @@ xd_n vbn en_b vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u p
 xd_nc vbnc en_b vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * trim common mode
-* 7:4 rhigh divider gives 1.2 V at 3.3 V; 600 kohm draws 5.5 uA in trim mode only
-xd_cm cmtop trim_b vdd vdd sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* hold the string at ground outside trim mode, so no node of it floats
-xd_cmoff cmtop trim_b vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xr_t1 cmtop cm1 vss rhigh w=0.5u l=20u
-xr_t2 cm1 cm2 vss rhigh w=0.5u l=20u
-xr_t3 cm2 cm3 vss rhigh w=0.5u l=20u
-xr_t4 cm3 cm4 vss rhigh w=0.5u l=20u
-xr_t5 cm4 cm5 vss rhigh w=0.5u l=20u
-xr_t6 cm5 cm6 vss rhigh w=0.5u l=20u
-xr_t7 cm6 vcm vss rhigh w=0.5u l=20u
-xr_b1 vcm cm7 vss rhigh w=0.5u l=20u
-xr_b2 cm7 cm8 vss rhigh w=0.5u l=20u
-xr_b3 cm8 cm9 vss rhigh w=0.5u l=20u
-xr_b4 cm9 vss vss rhigh w=0.5u l=20u
+* one bias unit into rppd, so vcm tracks the core's own resistor and not the supply
+xp_cm cm_src vbp vdd vdd sg13_hv_pmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+* on in trim mode only
+xd_cm vcm trim_b cm_src vdd sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* 254 kohm for 1.2 V at the unit's 4.7 uA; it also holds vcm at ground outside trim mode
+xr_cm vcm vss vss rppd w=0.5u l=488u
 
 * wire load
 c_w1 vbp vss 20f

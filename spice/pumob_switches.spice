@@ -73,19 +73,43 @@ Xcmp_p5 g_cm_p g_cm_p_b vdd vdd sg13_hv_pmos w=2u l=0.40u ng=1 as=0.68p ad=0.68p
 Xcmp_pass_n vcm g_cm_p inp vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 Xcmp_pass_p vcm g_cm_p_b inp vdd sg13_hv_pmos w=8u l=0.40u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
-* sw_pad drive
-* 3u/6u final stages for the 40u/80u gates, a few ns either way
-Xpad_n1 normal normal_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xpad_p1 normal normal_b vdd vdd sg13_hv_pmos w=2u l=0.40u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xpad_n2 g_pad_b normal vss vss sg13_hv_nmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-Xpad_p2 g_pad_b normal vdd vdd sg13_hv_pmos w=6u l=0.40u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-Xpad_n3 g_pad g_pad_b vss vss sg13_hv_nmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-Xpad_p3 g_pad g_pad_b vdd vdd sg13_hv_pmos w=6u l=0.40u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* sw_pad drive, waits for sw_fb and then for the follower
+* NAND2 of normal and g_fb, the same 2u devices as the mode decode
+Xpad_n1 pad_ready_b normal_b_inv pad_s1 vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xpad_n2 pad_s1 g_fb vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xpad_p1 pad_ready_b normal_b_inv vdd vdd sg13_hv_pmos w=2u l=0.40u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xpad_p2 pad_ready_b g_fb vdd vdd sg13_hv_pmos w=2u l=0.40u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* normal from normal_b, minimum inverter
+Xpad_n0 normal_b_inv normal_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xpad_p0 normal_b_inv normal_b vdd vdd sg13_hv_pmos w=2u l=0.40u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* close delay
+* The open-loop search leaves out at a rail, and the follower needs about a microsecond to come back
+* once sw_fb closes. The pad therefore waits for pad_delay to charge through 1 Mohm into 1.6 pF,
+* about 1.5 us to the inverter's threshold, while it opens at once through the wide pull-down.
+Xdly_up pad_rtop pad_ready_b vdd vdd sg13_hv_pmos w=1u l=0.40u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* rhigh, 1 Mohm
+Xdly_r pad_rtop pad_delay vss rhigh w=0.5u l=360u
+* 1.6 pF MIM
+Xdly_c pad_delay vss cap_cmim w=32u l=32u
+* resets the delay within a few ns
+Xdly_dn pad_delay pad_ready_b vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* final stages
+* long first inverter limits the crowbar current on the slow edge, 3u/6u for the 40u/80u gates
+Xpad_n3 g_pad_b pad_delay vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xpad_p3 g_pad_b pad_delay vdd vdd sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xpad_n4 g_pad_mid g_pad_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xpad_p4 g_pad_mid g_pad_b vdd vdd sg13_hv_pmos w=2u l=0.40u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xpad_n5 g_pad_b2 g_pad_mid vss vss sg13_hv_nmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+Xpad_p5 g_pad_b2 g_pad_mid vdd vdd sg13_hv_pmos w=6u l=0.40u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+Xpad_n6 g_pad g_pad_b2 vss vss sg13_hv_nmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+Xpad_p6 g_pad g_pad_b2 vdd vdd sg13_hv_pmos w=6u l=0.40u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 * sw_pad
 * 40u/80u for at most 160 ohm at ss_hot and 1.8 V, under 0.1 pF on out with the switch open
 Xpad_pass_n out g_pad pad vss sg13_hv_nmos w=40u l=0.45u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u
-Xpad_pass_p out g_pad_b pad vdd sg13_hv_pmos w=80u l=0.40u ng=1 as=27.2p ad=27.2p ps=160.7u pd=160.7u
+Xpad_pass_p out g_pad_b2 pad vdd sg13_hv_pmos w=80u l=0.40u ng=1 as=27.2p ad=27.2p ps=160.7u pd=160.7u
 
 * wire load, about 0.1 fF per um of estimated route
 Cw_trim_b trim_b vss 1f
@@ -101,8 +125,12 @@ Cw_g_cm_n g_cm_n vss 2f
 Cw_ready_cm_p ready_cm_p vss 1f
 Cw_g_cm_p_b g_cm_p_b vss 2f
 Cw_g_cm_p g_cm_p vss 2f
-Cw_normal normal vss 1f
-Cw_g_pad_b g_pad_b vss 3f
+Cw_normal_b_inv normal_b_inv vss 1f
+Cw_pad_ready_b pad_ready_b vss 1f
+Cw_pad_delay pad_delay vss 2f
+Cw_g_pad_b g_pad_b vss 1f
+Cw_g_pad_mid g_pad_mid vss 1f
+Cw_g_pad_b2 g_pad_b2 vss 3f
 Cw_g_pad g_pad vss 3f
 Cw_out out vss 6f
 Cw_inn inn vss 4f

@@ -8,30 +8,52 @@ from pumob_meas.logs import MeasureError
 VDD = 3.3
 LOGIC = 1.2
 SOURCES = [0.5, 0.9, 1.4, 1.8]
+HELD = 1.5
 GATES = ["xmux.g0", "xmux.g1", "xmux.g2", "xmux.g3", "xsw.g_fb", "xsw.g_cm_p", "xsw.g_cm_n"]
 
 
-def function_table(errors, kick=0.3, stray=0.8):
-    """Channels 0 to 3 closed for 10 us each from 10 us, with the given pad errors in V."""
-    columns = {"time": [], "v(vdd)": [], "v(vdd_logic)": [], "v(pad)": [], "v(in2)": []}
+def function_table(errors, kick=0.3, stray=0.8, currents=(0.1e-6, 0.2e-6), excursion=0.0):
+    """Disabled to 10 us, trim mode to 20 us, then channels 0 to 3 closed for 10 us each.
+
+    The pad errors are in V, the relay currents in A (disabled, trim mode), and the excursion is how far
+    the pad swings past its held 1.5 V just after trim mode ends.
+    """
+    columns = {"time": [], "v(vdd)": [], "v(vdd_logic)": [], "v(pad)": [], "v(in2)": [],
+               "v(force_src)": [], "v(force_mid)": []}
     columns.update({f"v(src{channel})": [] for channel in range(4)})
     columns.update({f"v(ph{bit})": [] for bit in range(4)})
     columns.update({f"v(xdut.{gate})": [] for gate in GATES})
-    for step in range(0, 101):
+    for step in range(0, 121):
         time_us = step * 0.5
-        channel = int((time_us - 10) // 10) if 10 <= time_us < 50 else None
-        phase = 6 + channel if channel is not None else 2
+        channel = int((time_us - 20) // 10) if 20 <= time_us < 60 else None
+        if channel is not None:
+            phase = 6 + channel
+        elif time_us < 20:
+            phase = 0 if time_us < 10 else 2
+        else:
+            phase = 15
         tap = SOURCES[2]
         # a kick just after channel 2 closes, and a larger disturbance while it is open
-        if time_us == 30.5:
+        if time_us == 40.5:
             tap += kick
-        if time_us == 5.0:
+        if time_us == 15.0:
             tap -= stray
+        if channel is None:
+            pad = HELD
+        elif channel == 0 and time_us == 20.0:
+            pad = HELD
+        elif channel == 0 and time_us == 20.5:
+            pad = HELD + excursion
+        else:
+            pad = SOURCES[channel] + errors[channel]
+        current = {0: currents[0], 2: currents[1]}.get(phase, 0.0)
         columns["time"].append(time_us * 1e-6)
         columns["v(vdd)"].append(VDD)
         columns["v(vdd_logic)"].append(LOGIC)
-        columns["v(pad)"].append(SOURCES[channel] + errors[channel] if channel is not None else 1.2)
+        columns["v(pad)"].append(pad)
         columns["v(in2)"].append(tap)
+        columns["v(force_src)"].append(HELD)
+        columns["v(force_mid)"].append(HELD - current * 10e3)
         for index, level in enumerate(SOURCES):
             columns[f"v(src{index})"].append(level)
         for bit in range(4):
@@ -39,8 +61,8 @@ def function_table(errors, kick=0.3, stray=0.8):
         for index, gate in enumerate(GATES[:4]):
             columns[f"v(xdut.{gate})"].append(VDD if channel == index else 0.0)
         columns["v(xdut.xsw.g_fb)"].append(VDD if channel is not None else 0.0)
-        columns["v(xdut.xsw.g_cm_p)"].append(0.0 if channel is not None else VDD)
-        columns["v(xdut.xsw.g_cm_n)"].append(0.0 if channel is not None else VDD)
+        columns["v(xdut.xsw.g_cm_p)"].append(0.0 if channel is not None or phase == 0 else VDD)
+        columns["v(xdut.xsw.g_cm_n)"].append(0.0 if channel is not None or phase == 0 else VDD)
     return columns
 
 
@@ -102,6 +124,35 @@ def test_overlap_max_picks_worst_pair_in_either_order():
 def test_kick_only_while_channel_closed():
     assert function_figures(function_table([0.0] * 4, kick=0.3, stray=0.8))["kick_mv"] == pytest.approx(300.0)
     assert function_figures(function_table([0.0] * 4, kick=-0.2, stray=0.1))["kick_mv"] == pytest.approx(200.0)
+
+
+def test_pad_release_worst_phase_in_either_order():
+    trim_worse = function_figures(function_table([0.0] * 4, currents=(0.1e-6, 50e-6)))
+    off_worse = function_figures(function_table([0.0] * 4, currents=(50e-6, -0.1e-6)))
+    assert trim_worse["pad_current_off_ua"] == pytest.approx(0.1)
+    assert trim_worse["pad_current_trim_ua"] == pytest.approx(50.0)
+    assert trim_worse["pad_release_ua"] == pytest.approx(50.0)
+    assert off_worse["pad_current_trim_ua"] == pytest.approx(-0.1)
+    assert off_worse["pad_release_ua"] == pytest.approx(50.0)
+
+
+def test_pad_release_takes_magnitude():
+    figures = function_figures(function_table([0.0] * 4, currents=(1e-6, -80e-6)))
+    assert figures["pad_release_ua"] == pytest.approx(80.0)
+
+
+def test_pad_excursion_toward_either_rail():
+    assert function_figures(function_table([0.0] * 4))["pad_excursion_mv"] == pytest.approx(0.0)
+    assert function_figures(function_table([0.0] * 4, excursion=0.2))["pad_excursion_mv"] == pytest.approx(200.0)
+    # below the settled 0.5 V of channel 0: 1.5 V - 1.1 V is 0.1 V under it
+    assert function_figures(function_table([0.0] * 4, excursion=-1.1))["pad_excursion_mv"] == pytest.approx(100.0)
+
+
+def test_missing_relay_column_fails():
+    columns = function_table([0.0] * 4)
+    del columns["v(force_mid)"]
+    with pytest.raises(MeasureError):
+        function_figures(columns)
 
 
 def test_missing_channel_fails():

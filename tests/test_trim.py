@@ -3,10 +3,11 @@
 import pytest
 
 from pumob_meas.logs import MeasureError
-from pumob_meas.trim import measure, trim_figures, window_mean
+from pumob_meas.trim import measure, result_edge, trim_figures, window_mean
 
 LOGIC = 1.2
 VIN = 1.2
+VCM = 1.19
 
 # tester phase by time in us, and the pad's offset from the input in each phase
 PHASES = [(0, 1), (20, 2), (60, 3), (80, 4), (100, 5), (120, 15)]
@@ -18,7 +19,7 @@ def phase_at(time_us):
 
 
 def trim_table(change_us=50, result=0b010110):
-    columns = {"time": [], "v(vdd_logic)": [], "v(src)": [], "v(pad)": []}
+    columns = {"time": [], "v(vdd_logic)": [], "v(src)": [], "v(pad)": [], "v(xdut.vcm)": []}
     columns.update({f"v(ph{bit})": [] for bit in range(4)})
     columns.update({f"v(tr{bit})": [] for bit in range(6)})
     for time_us in range(0, 126):
@@ -32,6 +33,7 @@ def trim_table(change_us=50, result=0b010110):
         columns["v(vdd_logic)"].append(LOGIC)
         columns["v(src)"].append(VIN)
         columns["v(pad)"].append(pad)
+        columns["v(xdut.vcm)"].append(VCM if phase == 2 else 0.0)
         for bit in range(4):
             columns[f"v(ph{bit})"].append(LOGIC * (phase >> bit & 1))
         for bit in range(6):
@@ -62,6 +64,25 @@ def test_offsets_and_reach():
     assert figures["trim_code"] == 0b010110
 
 
+def test_vcm_in_trim_mode():
+    assert trim_figures(trim_table())["vcm_v"] == pytest.approx(VCM)
+
+
+def test_result_edge_from_tester():
+    assert result_edge("tester: trim sequence\ntester: trim_result changed on edge 6\n") == 6
+    assert result_edge("tester: trim_result changed on edge 1\n") == 1
+    assert result_edge("tester: trim_result unchanged after 6 edges\n") is None
+
+
+def test_result_edge_missing_or_doubled_fails():
+    with pytest.raises(MeasureError):
+        result_edge("tester: trim sequence\n")
+    with pytest.raises(MeasureError):
+        result_edge("tester: trim_result changed on edge 6\ntester: trim_result changed on edge 9\n")
+    with pytest.raises(MeasureError):
+        result_edge("tester: trim_result changed on edge six\n")
+
+
 def test_sixth_decision_from_result_change():
     assert trim_figures(trim_table(change_us=50))["t_sixth_us"] == pytest.approx(50.0)
 
@@ -89,7 +110,9 @@ def test_missing_column_fails():
 def test_table_file_read(tmp_path, monkeypatch):
     (tmp_path / "trim.txt").write_text(table_text(trim_table()))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert measure("tester: trim sequence\n")["trim_code"] == 0b010110
+    figures = measure("tester: trim sequence\ntester: trim_result changed on edge 6\n")
+    assert figures["trim_code"] == 0b010110
+    assert figures["result_edge"] == 6
 
 
 def test_wrong_sequence_fails(tmp_path, monkeypatch):
