@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 CONFIG := signoff/pumob.toml
-BENCHES := gain loop noise trim settle supply function startup drift
+BENCHES := gain loop noise dac trim settle supply function startup drift
 CORNERS := tt ss_cold ss_hot ff_hot
 BENCH ?= function
 CORNER ?= tt

@@ -29,6 +29,19 @@ rin3 in3 0 1k
 rpad pad padc 50
 cpad padc 0 20p
 
+* transconductance copy
+* A second core on its own bias, at code 100000 with both inputs at 1.2 V, has its output held at
+* 1.2 V by vgm_out. The AC current in vgm_out under a 1 V differential input is the OTA's Gm.
+xctl_gm vdd 0 gm_en gm_en_b gm_trim gm_trim_b gm_ch0 gm_ch1 gm_ch2 gm_ch3
++ gm_d0 gm_d1 gm_d2 gm_d3 gm_d4 gm_d5 gm_d0_b gm_d1_b gm_d2_b gm_d3_b gm_d4_b gm_d5_b
++ pumob_static_controls l_en=1 l_trim=0 l_ch=0 code=32
+xbias_gm vdd 0 gm_en gm_en_b gm_trim_b gm_vbp gm_vbn gm_vbnc gm_vbpc gm_vcm pumob_bias
+xcore_gm vdd 0 gm_inp gm_inn gm_out gm_vbp gm_vbn gm_vbnc gm_vbpc gm_trim_b
++ gm_d0 gm_d1 gm_d2 gm_d3 gm_d4 gm_d5 gm_d0_b gm_d1_b gm_d2_b gm_d3_b gm_d4_b gm_d5_b pumob_core
+vgm_p gm_inp 0 dc 1.2 ac 0.5
+vgm_n gm_inn 0 dc 1.2 ac 0.5 180
+vgm_out gm_out 0 dc 1.2
+
 .control
 set num_threads=1
 foreach c 0 32 63
@@ -37,10 +50,6 @@ foreach c 0 32 63
     alterparam vin_dc = $v
     reset
     op
-    let branch_p_ua = 1e6 * @n.xcore.xota.xm5p.nsg13_hv_nmos[ids]
-    let branch_n_ua = 1e6 * @n.xcore.xota.xm5n.nsg13_hv_nmos[ids]
-    echo "point_branch_p_ua = $&branch_p_ua"
-    echo "point_branch_n_ua = $&branch_n_ua"
     ac dec 40 1k 1g
     let loop = -v(fb)/v(inn)
     let mag = db(loop)
@@ -55,6 +64,13 @@ foreach c 0 32 63
     echo "point_ugf_hz = $&ugf"
     echo "point_phase_deg = $&phase_ugf"
     echo "point_pole1_hz = $&pole1"
+
+    * transconductance at 10 kHz and 6 MHz
+    if $c = 32 and $v = 1.2
+      let gm_ms = 1e3 * mag(i(vgm_out))
+      meas ac gm_10k_ms find gm_ms at=10k
+      meas ac gm_6meg_ms find gm_ms at=6meg
+    end
     destroy all
   end
 end

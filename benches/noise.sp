@@ -2,14 +2,17 @@
 .include spice/pumob_core.spice
 .include benches/include/controls.spice
 
-.param vdd=3.3 vin_dc=1.2
+.param vdd=3.3 vin_dc=1.2 code=32
+
+* KLU gives wrong .noise results with these models, so the deck keeps the sparse solver.
+.options sparse
 
 * supplies
 vdd vdd 0 {vdd}
 
-* normal mode on channel 0, code 100000
+* normal mode on channel 0
 xctl vdd 0 en en_b trim trim_b ch0 ch1 ch2 ch3 d0 d1 d2 d3 d4 d5 d0_b d1_b d2_b d3_b d4_b d5_b
-+ pumob_static_controls l_en=1 l_trim=0 l_ch=0 code=32
++ pumob_static_controls l_en=1 l_trim=0 l_ch=0 code={code}
 
 * follower closed through sw_fb
 xbias vdd 0 en en_b trim_b vbp vbn vbnc vbpc vcm pumob_bias
@@ -31,13 +34,17 @@ cpad padc 0 20p
 set num_threads=1
 * Print powers in V^2/Hz rather than densities, so that a negative generator keeps its sign.
 set sqrnoise
-foreach v 0.5 1.2 1.8
-  alterparam vin_dc = $v
-  reset
-  noise v(pad) vin lin 1 100k 100k 1
-  setplot noise1
-  echo "point_vin = $v"
-  print all
-  destroy all
+foreach c 0 32 63
+  alterparam code = $c
+  foreach v 0.5 1.2 1.8
+    alterparam vin_dc = $v
+    reset
+    noise v(pad) vin lin 1 100k 100k 1
+    setplot noise1
+    echo "point_code = $c"
+    echo "point_vin = $v"
+    print all
+    destroy all
+  end
 end
 .endc

@@ -33,13 +33,19 @@ def worst_loop(text):
         tag = f"c{int(code)}_{vin:g}".replace(".", "v")
         figures[f"pole1_khz_{tag}"] = pole / 1e3
         figures[f"pole2_equiv_mhz_{tag}"] = second_pole(ugf, margin) / 1e6
+
+    # check the transconductance copy, whose figures the deck prints
+    for name in ("gm_10k_ms", "gm_6meg_ms"):
+        found = values(text, name)
+        if len(found) != 1 or found[0] <= 0:
+            raise MeasureError(f"{name} is missing or not positive")
+        figures[name] = found[0]
+
     slowest = min(range(count), key=ugfs.__getitem__)
     weakest = min(range(count), key=margins.__getitem__)
-    branches = values(text, "point_branch_p_ua") + values(text, "point_branch_n_ua")
-    if len(branches) != 2 * count:
-        raise MeasureError("the folding branch currents are incomplete")
-    figures["branch_min_ua"] = min(branches)
     figures["ugf_mhz"] = ugfs[slowest] / 1e6
+    figures["ugf_worst_code"] = codes[slowest]
+    figures["ugf_worst_vin"] = inputs[slowest]
     figures["pm_deg"] = margins[weakest]
     figures["pm_worst_code"] = codes[weakest]
     figures["pm_worst_vin"] = inputs[weakest]

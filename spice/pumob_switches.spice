@@ -85,8 +85,9 @@ Xpad_p0 normal_b_inv normal_b vdd vdd sg13_hv_pmos w=2u l=0.40u ng=1 as=0.68p ad
 
 * close delay
 * The open-loop search leaves out at a rail, and the follower needs about a microsecond to come back
-* once sw_fb closes. The pad therefore waits for pad_delay to charge through 1 Mohm into 1.6 pF,
-* about 1.5 us to the inverter's threshold, while it opens at once through the wide pull-down.
+* once sw_fb closes. The pad therefore waits for pad_delay to charge through 1 Mohm into 1.6 pF
+* to the long inverter's threshold, 1.1 us after sw_fb in the function bench at tt, while it opens
+* at once through the wide pull-down.
 Xdly_up pad_rtop pad_ready_b vdd vdd sg13_hv_pmos w=1u l=0.40u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * rhigh, 1 Mohm
 Xdly_r pad_rtop pad_delay vss rhigh w=0.5u l=360u
