@@ -1,6 +1,7 @@
 # PUMOB monitor buffer
 
 PYTHON ?= python3
+PYTHON_EXE ?= $(PYTHON)
 CONFIG := signoff/pumob.toml
 BENCHES := gain loop noise dac trim settle supply function startup drift
 CORNERS := tt ss_cold ss_hot ff_hot
@@ -11,7 +12,7 @@ RTL_VVP := build/rtl/pumob_ctrl.vvp
 TESTER_VVP := build/benches/pumob_ctrl_tester.vvp
 LOGIC := rtl/pumob_ctrl.sv benches/tester.sv
 
-.PHONY: all setup rtl demo sim signoff test cpu clean
+.PHONY: all setup rtl layout layout-png demo sim signoff test cpu clean
 
 all: rtl
 
@@ -29,6 +30,22 @@ $(TESTER_VVP): $(LOGIC)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -s pumob_ctrl_tester -o $@ $(LOGIC)
 
+# drawn core
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CORE_GDS := build/layout/pumob_core.gds
+
+layout: $(CORE_GDS)
+
+$(CORE_GDS): layout/pumob_core.tcl
+	mkdir -p $(dir $@)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pumob_core.tcl > build/layout/magic.log 2>&1 || { tail -n 20 build/layout/magic.log; exit 1; }
+	test -s $@
+
+# picture of the drawn core for the documents
+layout-png: $(CORE_GDS)
+	$(PYTHON_EXE) tools/layout_png.py $(CORE_GDS) doc/pumob_core_layout.png
+
 # main job: the whole circuit at the typical corner
 demo: setup rtl
 	$(MAKE) --no-print-directory sim BENCH=function CORNER=tt
@@ -40,7 +57,7 @@ sim: rtl
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # every configuration in signoff/
-signoff: rtl
+signoff: rtl layout
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; signoff run $$config || exit $$?; \

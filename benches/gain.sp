@@ -1,5 +1,7 @@
 * PUMOB open-loop gain
 .include spice/pumob_core.spice
+.include spice/pumob_bias.spice
+.include spice/pumob_switches.spice
 .include benches/include/controls.spice
 
 .param vdd=3.3 vin_dc=1.2 code=32
