@@ -12,7 +12,7 @@ RTL_VVP := build/rtl/pumob_ctrl.vvp
 TESTER_VVP := build/benches/pumob_ctrl_tester.vvp
 LOGIC := rtl/pumob_ctrl.sv benches/tester.sv
 
-.PHONY: all setup rtl layout layout-png demo sim signoff test cpu clean
+.PHONY: all setup rtl layout layout-png demo sim signoff crossings test cpu clean
 
 all: rtl
 
@@ -62,6 +62,10 @@ signoff: rtl layout
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; signoff run $$config || exit $$?; \
 	done
+
+# shortest bench of each block at the crossings, outside CI
+crossings: rtl layout
+	$(PYTHON) tools/crossings.py
 
 test:
 	$(PYTHON) -m pytest -v tests

@@ -67,7 +67,7 @@ save v(vdd) v(vdd_logic) v(src0) v(src1) v(src2) v(src3) v(in2) v(pad) v(force_s
 
 * run the sequence
 * trtol stays at the 1 that XSPICE sets. With 3 the supply ramp stopped with a too-small timestep at ss_cold.
-tran 2u 507u
+tran 2u 507u 0 5u
 
 * write the waveforms
 set wr_singlescale

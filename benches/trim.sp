@@ -49,7 +49,7 @@ save v(vdd_logic) v(src) v(pad) v(xdut.vcm) v(tr5) v(tr4) v(tr3) v(tr2) v(tr1) v
 * XSPICE lowers trtol to 1 for the whole circuit, which costs about 30 % more CPU time than 3.
 * A trtol of 7 stopped the run with a too-small timestep at the mux closing delay after trim mode.
 set xtrtol=3
-tran 2u 420u
+tran 2u 420u 0 5u
 
 * write the waveforms
 set wr_singlescale

@@ -24,7 +24,8 @@ Gain of 65.96 dB at ff_hot with the output at 0.5 V
 Operating points of the static benches failed at random points
    With the switch interlocks in the loop, Newton and gmin stepping failed and ngspice's transient operating
    point stopped with a too-small time step. Its default 100 ns steps are coarse against the interlocks'
-   few-ns edges. The configuration sets ``optran 1 1 1 10n 20u 0``, and every point converges.
+   few-ns edges. With 10 ns steps the trim run on the extracted core still stopped with a too-small time
+   step. The configuration sets ``optran 1 1 1 2n 10u 0``, and every point converges.
 
 Drift figures garbled
    ngspice's own messages landed in the middle of an echoed offset. The drift command runs ngspice under
@@ -57,3 +58,38 @@ Static benches did not converge with the level shifters
 Time step too small on the kit buffers
    Gear stopped on a kit buffer's inner node as the trim line switched, and during a supply ramp while
    the buffer's supply was still at zero. The configuration sets ``chgtol=1e-16`` for every run.
+
+Half-step cell carried no current
+   When the cell moved from fold_n to fold_p its bit-0-sized source was lost, and its switch hung on a
+   node that no device fed. The search truncated, so all 20 trimmed offsets at tt were negative (-0.78
+   to -0.005 mV), and the trim bench still passed. The source is restored, and the DAC bench holds the
+   half-step current against bit 0's with its own row.
+
+Trim search took nine clocks
+   A two-flop synchroniser and a load edge came before the six decisions, so a tester giving six clocks
+   read 100000. The synchroniser is gone, trim_mode must lead the first rising edge by half a period,
+   and trim_result is written on the sixth edge.
+
+vcm followed the supply
+   A 4/11 divider of vdd gave 1.09 V at 3.0 V. vcm now comes from the bias, 1.18 to 1.22 V from 3.0 to
+   3.6 V at tt.
+
+Pad swung when trim mode ended
+   sw_pad closed with sw_fb while the open-loop output still sat at a rail. sw_pad now waits for sw_fb
+   and a short RC delay. The pad then moves from the level that the tester left on it to the channel's
+   voltage, a large step that undershoots by about 35 mV at tt.
+
+Follower rang while it waited for the pad
+   The first delay was 1.1 us (1 Mohm into 1.6 pF), sized for a follower that was thought to need about
+   a microsecond to leave the rail. It leaves it in about 20 ns, but without the pad's 20 pF the
+   load-compensated follower is unstable and rang between 1.06 and 1.42 V for the whole delay. ngspice
+   took about 7,000 of the trim run's 14,000 time points there, and one trim run needed 159 CPU seconds.
+   The delay is now 150 kohm into 1.6 pF.
+
+Noise wrong with KLU
+   ngspice's default KLU solver gave noise densities that disagreed with the sparse solver's on the
+   same circuit. The noise bench sets ``.options sparse``.
+
+DAC array too tall for one tie ring
+   One tie ring around the six rows of DAC units left the middle rows more than 20 um from a tie (LU.a).
+   The array is drawn in two halves about its centre line, each with its own ring.

@@ -38,7 +38,7 @@ and the figures of those runs are in the README.
      - serious
      - A standing sink at each folding node carries the DAC's common-mode current plus margin, and the DC
        balance of each node is written beside the devices.
-     - loop bench printing both folding branch currents at the three codes (branch_min_ua)
+     - gain bench printing both recycled diode currents at codes 000000 and 111111 (diode_min_ua), see L5
    * - R4
      - Mode switching through the synchroniser needs the clock, which the tester may stop, and a search cut
        short could write a result taken from an unpowered comparator.
@@ -80,7 +80,8 @@ and the figures of those runs are in the README.
      - minor
      - Ratioed Schmitt with its mid-threshold within 0.3 V of 1.2 V at every corner. The half-step cell
        carries the full bit-0 current into fold_p in trim mode, so the search rounds.
-     - trim bench at tt, ss_hot and ff_hot over 20 mismatch samples
+     - row dac_half_step of the DAC bench, with its planted fault, because the trim bench alone passed
+       with the half-step cell dead (L1); trim bench at tt, ss_hot and ff_hot over 20 mismatch samples
    * - R10
      - With a 0.635 mV step the DAC reaches +19.5 and -20.2 mV, so a part at +19.9 mV trims to 0.91 mV.
      - minor
@@ -93,3 +94,68 @@ and the figures of those runs are in the README.
      - The trim bench measures the follower's offset at codes 000000 and 111111 and a project row requires
        the correction to reach 20 mV in both directions.
      - trim bench, rows trim_reach_low and trim_reach_high at tt, ss_hot and ff_hot
+
+Review of the first landed circuit
+----------------------------------
+
+The circuit that worked at the typical corner was reviewed again from its netlists, benches and
+waveforms. It was changed for every finding below, and no limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The half-step cell's switch had its source on a node that nothing fed, so the search truncated and
+       all 20 trimmed offsets at tt were negative (-0.78 to -0.005 mV).
+     - serious
+     - The bit-0-sized source is restored.
+     - row dac_half_step (DAC bench, half-step current against bit 0's) with the planted fault that
+       removes the source, and the trim bench's signed trimmed offsets
+   * - L2
+     - A two-flop synchroniser and a load edge came before the six decisions, so trim_result appeared on
+       the ninth clock edge.
+     - serious
+     - No synchroniser. The first trial is applied while trim_mode is high, bit 5 is decided on the
+       first rising edge and trim_result is written on the sixth.
+     - trim bench printing result_edge and t_sixth_us
+   * - L3
+     - No bench drove the pad in trim mode or while disabled, so a sw_pad drive from the wrong line
+       passed every row.
+     - serious
+     - The function bench forces the pad through 10 kohm from the tester in both phases.
+     - row pad_released (function bench, pad_release_ua)
+   * - L4
+     - The offset rows ran at one supply per process corner.
+     - serious
+     - offset_trimmed and trim_range run tt, ss and ff each at 3.0 and 3.6 V, 27 C, and so do the
+       project's trim_reach_low and trim_reach_high.
+     - those four rows
+   * - L5
+     - Gain and noise were taken at mid-scale only, and the cascode branch currents, equal in the
+       follower by construction, could not fail.
+     - serious
+     - The gain and noise benches run codes 000000, 100000 and 111111 and report the worst. The recycled
+       diode currents at the code extremes replace the cascode currents.
+     - rows dc_gain, noise and noise_stretch; gain bench figure diode_min_ua
+   * - L6
+     - vcm was 4/11 of vdd, 1.09 V at 3.0 V and 1.31 V at 3.6 V.
+     - minor
+     - vcm is derived from the bias, 1.2 V at every supply at 27 C.
+     - trim bench figure vcm_v
+   * - L7
+     - sw_pad closed at once when trim mode ended, with the open-loop output still at a rail.
+     - minor
+     - sw_pad closes only after sw_fb, through a delay of about 1.1 us at tt.
+     - function bench figure pad_excursion_mv
+   * - L8
+     - The current-control path rolls off below the unity-gain frequency (Gm 0.98 mS at 10 kHz and
+       0.76 mS at 6 MHz at tt), which a comment denied.
+     - minor
+     - The roll-off is stated beside the sense pair and steering devices.
+     - loop bench figures gm_10k_ms, gm_6meg_ms and the pole figures

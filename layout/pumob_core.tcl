@@ -118,18 +118,18 @@ foreach bit {0 1 2 3 4 5} w {1 1 1 2 4 8} {
 }
 lappend switches [list 1 0.5 {fold_p sh} {trim_b}]
 
-# DAC unit array, 3u/4u units
+# DAC unit array, 3.2u/4u units
 # Bits 1 to 5 are two-finger units placed as mirror pairs, bit 1 on the centre line. Bit 0 and
 # the half-step unit are single fingers that share a source at the centre of row C. The array's
 # two halves, rows D and C below the centre line and B and A above it, each get their own tie ring,
 # because one ring around all six rows leaves the middle rows more than 20 um from a tie (LU.a).
 foreach bit {1 2 3 4 5} {set U$bit [list s$bit vbp]}
-set dac_dummy [segment 3 4 vdd [lrepeat 20 dummy]]
-set dac_a [segment 3 4 vdd [list dummy dummy $U5 $U4 $U5 $U3 $U3 $U5 $U4 $U5 dummy dummy]]
-set dac_b [segment 3 4 vdd [list dummy dummy dummy $U5 $U4 $U5 $U1 $U5 $U4 $U5 dummy dummy dummy]]
-set dac_c_left [segment 3 4 vdd [list dummy $U5 $U4 $U5 $U2]]
-set dac_c_centre [list 3 4 {s0 vdd sh} {vbp vbp}]
-set dac_c_right [segment 3 4 vdd [list $U2 $U5 $U4 $U5 dummy]]
+set dac_dummy [segment 3.2 4 vdd [lrepeat 20 dummy]]
+set dac_a [segment 3.2 4 vdd [list dummy dummy $U5 $U4 $U5 $U3 $U3 $U5 $U4 $U5 dummy dummy]]
+set dac_b [segment 3.2 4 vdd [list dummy dummy dummy $U5 $U4 $U5 $U1 $U5 $U4 $U5 dummy dummy dummy]]
+set dac_c_left [segment 3.2 4 vdd [list dummy $U5 $U4 $U5 $U2]]
+set dac_c_centre [list 3.2 4 {s0 vdd sh} {vbp vbp}]
+set dac_c_right [segment 3.2 4 vdd [list $U2 $U5 $U4 $U5 dummy]]
 set dac_d $dac_a
 
 # floorplan, bottom to top: {device well-tie net {rows}}
