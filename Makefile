@@ -47,11 +47,11 @@ layout-png: $(CORE_GDS)
 	$(PYTHON_EXE) tools/layout_png.py $(CORE_GDS) doc/pumob_core_layout.png
 
 # main job: the whole circuit at the typical corner
-demo: setup rtl
+demo: setup rtl layout
 	$(MAKE) --no-print-directory sim BENCH=function CORNER=tt
 
 # one bench at one corner
-sim: rtl
+sim: rtl layout
 	@case " $(BENCHES) " in *" $(BENCH) "*) ;; *) echo "unknown bench '$(BENCH)'; choose one of: $(BENCHES)" >&2; exit 2;; esac
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "unknown corner '$(CORNER)'; choose one of: $(CORNERS)" >&2; exit 2;; esac
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
@@ -71,7 +71,7 @@ test:
 	$(PYTHON) -m pytest -v tests
 
 # CPU seconds of one trim run and one function run at tt
-cpu: rtl
+cpu: rtl layout
 	@for bench in trim function; do \
 	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 > /dev/null 2>&1; \
 	  folder=$$(ls -d build/signoff/pumob.sim.$$bench/spec/$$bench/tt* | head -n 1); \

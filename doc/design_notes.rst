@@ -93,3 +93,15 @@ Noise wrong with KLU
 DAC array too tall for one tie ring
    One tie ring around the six rows of DAC units left the middle rows more than 20 um from a tie (LU.a).
    The array is drawn in two halves about its centre line, each with its own ring.
+
+Trim range short with fast transistors and slow resistors
+   At the crossing of ff transistors with wcs resistors and capacitors (3.0 V, 27 C) the schematic's
+   DAC reached only 19.90 mV upward from mid-scale (make crossings, 2026-12-25). The unit source is now
+   3.2/4 um instead of 3/4 um, and the extracted core reaches 21.18 mV there (signoff sim of the trim
+   bench at that crossing, 2026-12-25).
+
+DAC fault missed on the extracted core
+   The planted fault that removes the half-step source first patched only the schematic. Once every
+   bench simulated the extracted core, the drawn source was still there and the dac_half_step row
+   passed with the fault in place. The fault now removes the source in both views, where the drawn
+   finger becomes a dummy, and the layout is rebuilt before the row runs.

@@ -34,7 +34,7 @@ the OTA's offset is nulled. The analog side runs from 3.0 to 3.6 V and the logic
 | pumob_switches | spice/pumob_switches.spice | sw_fb, sw_cm_p, sw_cm_n and sw_pad with interlocked drivers |
 | pumob_schmitt | spice/pumob_schmitt.spice | Ratioed Schmitt inverter on the OTA output, powered in trim mode only, with a level-down stage |
 | pumob_level_up | spice/pumob_level_up.spice | vdd_logic to vdd level shifter, twelve instances |
-| pumob_core | spice/pumob_core.spice | OTA with its trim DAC |
+| pumob_core | spice/pumob_core.spice, layout/pumob_core.tcl | OTA with its trim DAC, the drawn block |
 | pumob_analog | spice/pumob_analog.spice | Analog top level |
 | pumob_ctrl | rtl/pumob_ctrl.sv | Mode decode, SAR search and code mux in SystemVerilog |
 
@@ -53,47 +53,89 @@ the OTA's offset is nulled. The analog side runs from 3.0 to 3.6 V and the logic
 | trim_code[5:0] | input | vdd_logic | Programmed trim code, 100000 is mid-scale |
 | trim_result[5:0] | output | vdd_logic | Result of the last complete trim search |
 
+## Drawn core
+
+The OTA and its trim DAC (pumob_core) are drawn by one Magic script, layout/pumob_core.tcl, which places
+the kit's sg13_hv device generators in rows and wires them on Metal2 to Metal4. `make layout` writes
+build/layout/pumob_core.gds, which is never committed. Every bench of signoff/pumob.toml simulates the
+extraction of that layout (capacitance only), and the other blocks as schematics.
+
+| Group | Placement |
+|---|---|
+| Input half-pairs xm1a, xm1b, xm2a, xm2b | one row of 16 fingers, ABCD DCBA ABCD DCBA, with a dummy at each end |
+| Sense pair xm9, xm10 | beside the input pairs in the same well, xm9 at both ends |
+| Steering mirrors xm7, xm8 | four rows crossed between rows, diodes in the centre row |
+| Cross mirrors xm3, xm4 and standing sinks | interleaved with their partners, dummies at the ends |
+| DAC unit sources | 63 units and the half-step unit, 3.2/4 um fingers, each bit spread about the array's centre line, in two halves with their own tie rings and dummy rows at the outer edges |
+
+Every group is ringed by its substrate or well ties, and the ports are labelled on metal in the top
+cell. signoff/pumob_core.toml checks the layout on its own (DRC in the kit's decks, LVS and the row
+core_dc_gain on the extraction). doc/pumob_core_layout.png shows it and is written from the built GDS by
+tools/layout_png.py (`make layout-png`).
+
+![pumob_core layout](doc/pumob_core_layout.png)
+
 ## Results
 
-All figures come from the schematic (SPICE netlists, no layout extracted), from the sign-off run of
-2026-12-25, `signoff run signoff/pumob.toml`, whose verdict was SIGNOFF OPEN: every transistor row passed
-at every corner, and what stays open is the list in `signoff/pending`. The typical column is the bench's
-tt run of that sign-off run; the worst column is the worst of its corners (tt, ss_cold, ss_hot, ff_hot,
-or the 27 C corners tt, ss_hot and ff_hot for the trim rows).
+The figures come from the sign-off run of 2026-12-25, `signoff run signoff/pumob.toml`, which simulated
+the extraction of the drawn core (pumob_core, capacitance only) and every other block from its SPICE
+schematic. Its spec check left open only the rows listed in `signoff/pending`, and its faults check
+errored because the DAC fault's patch no longer applied after the DAC unit was widened. The patch was
+remade for both the schematic and the drawn core, and the CI run on a clean clone gives the verdict
+that stands. The typical column is the
+bench's tt run, and the worst column is the worst of its corners (tt, ss_cold, ss_hot and ff_hot, or for
+the trim rows tt, ss_hot and ff_hot each at 3.0 and 3.6 V and 27 C). The margin is the distance from the
+worst figure to the limit.
 
-| Row | Limit | Typical (tt) | Worst, corner | Bench |
-|---|---|---|---|---|
-| dc_gain | at least 66 dB | 77.4 dB | 70.5 dB, ff_hot | gain |
-| ugf | at least 4 MHz | 5.77 MHz | 4.91 MHz, ss_hot | loop |
-| phase_margin | at least 55 deg | 77.2 deg | 76.8 deg, ss_cold | loop |
-| noise at 100 kHz (.noise estimate, mux and trim DAC included) | at most 35 nV/rtHz | 21.0 nV/rtHz | 26.3 nV/rtHz, ss_hot | noise |
-| offset_trimmed, 20 mismatch samples | at most 1.0 mV | 0.78 mV (mean 0.33 mV) | 0.79 mV, ff_hot sample 17 | trim |
-| trim_range, mean plus and minus 3 sigma | within 20 mV | -2.8 to 3.4 mV | 3.5 mV, ff_hot | trim |
-| trim_reach_low and trim_reach_high (project rows) | at least 20 mV each way | 22.1 and 21.4 mV | 21.8 and 21.1 mV, ss_hot | trim |
-| settling, 0.5 to 1.5 V step to 0.1 % | at most 3 us | 0.40 us | 0.49 us, ss_cold | settle |
-| supply_current, both supplies | at most 300 uA | 148.7 uA (trim mode 159.8 uA, off 0.005 uA) | tt only | supply |
-| function_typical and function_corners | at most 2.5 mV | 0.30 mV (channels 0.20, 0.24, 0.27, 0.30 mV) | 0.40 mV, ss_hot | function |
-| startup | at most 50 us | 1.14 us | 2.23 us, ss_cold | startup |
-| offset_drift (stretch), 10 samples | at most 5 uV/C | 5.16 uV/C worst sample | missed, tt sample 8 | drift |
-| noise (stretch) | at most 25 nV/rtHz | 21.0 nV/rtHz | 26.3 nV/rtHz, missed at ss_hot | noise |
+| Row | Limit | Typical (tt) | Worst, where | Margin | Bench |
+|---|---|---|---|---|---|
+| dc_gain | at least 66 dB | 76.0 dB | 68.3 dB, ff_hot | 2.3 dB | gain |
+| core_dc_gain (signoff/pumob_core.toml) | at least 66 dB | 77.0 dB | 68.5 dB, ff_hot | 2.5 dB | gain |
+| ugf | at least 4 MHz | 5.65 MHz | 4.80 MHz, ss_hot | 0.80 MHz | loop |
+| phase_margin | at least 55 deg | 77.6 deg | 77.2 deg, ss_cold | 22.2 deg | loop |
+| noise at 100 kHz (.noise estimate, mux and trim DAC included) | at most 35 nV/rtHz | 21.7 nV/rtHz | 27.8 nV/rtHz, ss_hot | 7.2 nV/rtHz | noise |
+| offset_trimmed, 20 mismatch samples | at most 1.0 mV | largest 0.36 mV | 0.36 mV, tt 3.0 V sample 20 | 0.64 mV | trim |
+| trim_range, mean plus and minus 3 sigma | within 20 mV | -1.8 to 3.3 mV | 3.3 mV, ff_hot 3.6 V | 16.7 mV | trim |
+| trim_reach_low and trim_reach_high (project rows) | at least 20 mV each way | 23.5 and 22.8 mV (3.0 V) | 23.2 and 22.5 mV, ss_hot 3.0 V | 2.5 mV | trim |
+| dac_half_step (project row) | 0.8 to 1.2 | 1.0005 | 1.0005, ff_hot | 0.2 | dac |
+| settling, 0.5 to 1.5 V step to 0.1 % | at most 3 us | 0.43 us | 0.52 us, ss_cold | 2.48 us | settle |
+| supply_current, both supplies | at most 300 uA | 148.8 uA (trim mode 160.0 uA, off 0.008 uA) | tt only | 151 uA | supply |
+| function_typical and function_corners | at most 2.5 mV | 0.32 mV (channels 0.22, 0.26, 0.30, 0.32 mV) | 0.43 mV, ss_hot | 2.07 mV | function |
+| pad_released (project row) | at most 1 uA | 4.5 pA | 147 pA, ff_hot | 1 uA | function |
+| startup | at most 50 us | 1.17 us | 2.43 us, ss_cold | 47.6 us | startup |
+| offset_drift (stretch), 10 samples | at most 5 uV/C | 3.78 uV/C worst sample | 3.78 uV/C, tt sample 8 | 1.2 uV/C | drift |
+| noise (stretch) | at most 25 nV/rtHz | 21.7 nV/rtHz | 27.8 nV/rtHz, missed at ss_hot and ff_hot | -2.8 nV/rtHz | noise |
+
+The trimmed offsets spread about zero. Over the 20 samples the signed trimmed offset lies between
+-0.36 and +0.36 mV at each of the six combinations (tt -0.30 to +0.36 mV at 3.0 V), and the search
+ends on the sixth clock edge in every sample whose code left 100000. The trim bench's vcm is 1.18 and 1.22 V at
+tt (3.0 and 3.6 V), 1.15 and 1.19 V at ss_hot and 1.22 and 1.26 V at ff_hot. The pad current of the
+pad_released row is below what the run resolves: the few pA printed are the shunt leakage of the
+bench's own relay nodes.
 
 The runs that show the findings of the design review (doc/design_review.rst), all at tt from the same
-sign-off run unless named otherwise:
+sign-off run, on the extracted core, unless named otherwise:
 
 | Case | What the run printed |
 |---|---|
-| R1 | loop bench at codes 000000, 100000 and 111111 and inputs 0.5, 1.2 and 1.8 V: dominant pole 1.46 to 1.84 kHz, equivalent second pole 25.6 to 30.9 MHz, worst phase margin 77.2 deg at code 000000 and 0.5 V |
-| R2 | gain bench, headroom at 0.5 V output: folding sink 0.109 V, DAC sink 0.074 V, NMOS cascode 0.142 V, PMOS mirror 0.309 V, recycled halves 0.419 and 0.421 V |
-| R3 | loop bench, folding branch currents 20.99 to 21.11 uA at the three codes |
-| R4 | function bench with the clock stopped before trim mode ends: overlap 0 ns for every conflicting switch pair; startup bench with en high through the vdd_logic ramp: settled in 1.14 us |
-| R5 | trim bench: sixth decision at 465.0 us; `make cpu` on 2026-12-25 with the machine otherwise idle: 40.6 CPU seconds for one trim run and 76.7 for one function run (/usr/bin/time) |
-| R6 | drift bench, 10 mismatch samples at tt: worst 5.16 uV/C, sample 8 |
-| R7 | function bench: kick of 163 mV at the 100 kohm channel when the mux closes onto it |
-| R8 | noise bench: largest contributions at 100 kHz are the sense pair (9.3 nV/rtHz each), the diodes of the 8:1 steering mirrors (6.0 each) and the diodes of the K = 3 cross mirrors (5.5 each) |
+| R1 | loop bench at codes 000000, 100000 and 111111 and inputs 0.5, 1.2 and 1.8 V: dominant pole 1.46 to 1.84 kHz, equivalent second pole 25.9 to 32.0 MHz (ff_hot 30.5 to 41.2 MHz), worst phase margin 77.2 deg at ss_cold |
+| R2 | gain bench, least headroom over 0.5 and 1.8 V output and the three codes: folding sink 0.102 V, DAC sink 0.075 V, NMOS cascode 0.117 V, PMOS mirror 0.311 V. At ff_hot the NMOS cascode keeps only 0.013 V at 0.5 V output, where the gain is its least, 68.3 dB |
+| R3, L5 | gain bench, recycled diode currents at codes 000000 and 111111: least 3.37 uA at tt, 2.43 uA at ss_cold |
+| R4 | function bench with the clock stopped before trim mode ends: overlap 0 ns for every conflicting switch pair at every corner; startup bench with en high through the vdd_logic ramp: settled in 1.17 us |
+| R5, L2 | trim bench: sixth decision at 315.0 us, trim_result written on edge 6 |
+| R6 | drift bench, 10 mismatch samples at tt: worst 3.78 uV/C, sample 8 |
+| R7 | function bench: kick of 166 mV at the 100 kohm channel when the mux closes onto it |
+| R8 | noise bench on the schematic core (signoff sim with --schematic, 2026-12-25, before the DAC unit was widened): largest contributions at 100 kHz are the sense pair xm9 and xm10 (9.7 and 9.0 nV/rtHz) and the steering and cross-mirror diodes (7.0 to 5.8). The extracted core splits every device into fingers, so its contributions are printed per finger |
+| R9, L1 | DAC bench: half-step current 1.0005 times bit 0's; with the planted fault the row reads 0 |
+| L3 | function bench: 4.5 pA drawn from the tester's 10 kohm source |
+| L7 | function bench: the pad undershoots by 39 mV when it moves from the tester's 1.5 V to channel 0's 0.5 V after trim |
+| L8 | loop bench: transconductance 0.98 mS at 10 kHz and 0.74 mS at 6 MHz |
+
+The crossings of the corner ranges are in doc/crossings.rst.
 
 ## Running it
 
-You need the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, Icarus Verilog, Python 3 and the sign-off tool
+You need the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, Icarus Verilog, Magic, Python 3 and the sign-off tool
 `signoff`, which judges every figure against the specification. Only a run whose last line is
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list in
 `signoff/pending`.
@@ -111,8 +153,11 @@ Other targets:
 
 | Command | What it does |
 |---|---|
-| `make sim BENCH=loop CORNER=ss_hot` | one bench at one corner (benches: gain loop noise trim settle supply function startup drift; corners: tt ss_cold ss_hot ff_hot) |
+| `make sim BENCH=loop CORNER=ss_hot` | one bench at one corner (benches: gain loop noise dac trim settle supply function startup drift; corners: tt ss_cold ss_hot ff_hot) |
+| `make layout` | the drawn core's GDS, build/layout/pumob_core.gds, from layout/pumob_core.tcl in Magic |
+| `make layout-png` | doc/pumob_core_layout.png from that GDS, by tools/layout_png.py in KLayout |
 | `make signoff` | `signoff run` on every configuration in signoff/ |
+| `make crossings` | the shortest bench of each block at the crossings of the corner ranges, outside CI, written to doc/crossings.rst |
 | `make cpu` | CPU seconds of one trim run and one function run at tt |
 
 Benches are plain ngspice decks in benches/, and their measurement code is the Python package pumob_meas.
