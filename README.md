@@ -131,7 +131,9 @@ sign-off run, on the extracted core, unless named otherwise:
 | L7 | function bench: the pad undershoots by 39 mV when it moves from the tester's 1.5 V to channel 0's 0.5 V after trim |
 | L8 | loop bench: transconductance 0.98 mS at 10 kHz and 0.74 mS at 6 MHz |
 
-The crossings of the corner ranges are in doc/crossings.rst.
+The crossings of the corner ranges are in doc/crossings.rst, from `make crossings` of 2026-12-25 on the
+extracted core: all 35 runs met their rows. The thinnest margin there is dc_gain, 67.5 dB with ss
+transistors and bcs passives at 3.0 V and 105 C, where the NMOS cascode keeps 0.013 V of headroom.
 
 ## Running it
 
