@@ -77,12 +77,11 @@ tools/layout_png.py (`make layout-png`).
 
 ## Results
 
-The figures come from the sign-off run of 2026-12-25, `signoff run signoff/pumob.toml`, which simulated
-the extraction of the drawn core (pumob_core, capacitance only) and every other block from its SPICE
-schematic. Its spec check left open only the rows listed in `signoff/pending`, and its faults check
-errored because the DAC fault's patch no longer applied after the DAC unit was widened. The patch was
-remade for both the schematic and the drawn core, and the CI run on a clean clone gives the verdict
-that stands. The typical column is the
+The figures come from the CI run of 2026-12-25 on a clean clone (`.ci/run`), whose `signoff run`
+simulated the extraction of the drawn core (pumob_core, capacitance only) and every other block from its
+SPICE schematic. Its verdicts were SIGNOFF OPEN on signoff/pumob.toml, where the spec check left open
+only the rows listed in `signoff/pending` and the planted DAC fault was caught, and SIGNOFF PASS on
+signoff/pumob_core.toml. The typical column is the
 bench's tt run, and the worst column is the worst of its corners (tt, ss_cold, ss_hot and ff_hot, or for
 the trim rows tt, ss_hot and ff_hot each at 3.0 and 3.6 V and 27 C). The margin is the distance from the
 worst figure to the limit.
@@ -90,7 +89,7 @@ worst figure to the limit.
 | Row | Limit | Typical (tt) | Worst, where | Margin | Bench |
 |---|---|---|---|---|---|
 | dc_gain | at least 66 dB | 76.0 dB | 68.3 dB, ff_hot | 2.3 dB | gain |
-| core_dc_gain (signoff/pumob_core.toml) | at least 66 dB | 77.0 dB | 68.5 dB, ff_hot | 2.5 dB | gain |
+| core_dc_gain (signoff/pumob_core.toml) | at least 66 dB | 76.0 dB | 68.3 dB, ff_hot | 2.3 dB | gain |
 | ugf | at least 4 MHz | 5.65 MHz | 4.80 MHz, ss_hot | 0.80 MHz | loop |
 | phase_margin | at least 55 deg | 77.6 deg | 77.2 deg, ss_cold | 22.2 deg | loop |
 | noise at 100 kHz (.noise estimate, mux and trim DAC included) | at most 35 nV/rtHz | 21.7 nV/rtHz | 27.8 nV/rtHz, ss_hot | 7.2 nV/rtHz | noise |
@@ -114,7 +113,7 @@ pad_released row is below what the run resolves: the few pA printed are the shun
 bench's own relay nodes.
 
 The runs that show the findings of the design review (doc/design_review.rst), all at tt from the same
-sign-off run, on the extracted core, unless named otherwise:
+CI run, on the extracted core, unless named otherwise:
 
 | Case | What the run printed |
 |---|---|
