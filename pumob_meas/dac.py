@@ -1,18 +1,13 @@
 """Trim DAC step and half-step cell."""
 
-from .logs import MeasureError, main, values
+from .logs import MeasureError, main, once
 
 POINTS = ("out_mid_v", "out_half_v", "out_step_v")
 LEAST_STEP = 1e-6
 
 
 def half_step(text):
-    found = {}
-    for name in POINTS:
-        printed = values(text, name)
-        if len(printed) != 1:
-            raise MeasureError(f"{name} is printed {len(printed)} times")
-        found[name] = printed[0]
+    found = once(text, POINTS)
     step = found["out_step_v"] - found["out_mid_v"]
     shift = found["out_half_v"] - found["out_mid_v"]
 

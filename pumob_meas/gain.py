@@ -1,6 +1,6 @@
 """Least open-loop gain over the output range and the trim codes."""
 
-from .logs import MeasureError, main, values
+from .logs import MeasureError, main, once, values
 
 HEADROOM = ("h_sink", "h_dac_sink", "h_cascode", "h_tail", "h_mirror", "h_pcascode", "h_recycled_p", "h_recycled_n")
 DIODES = ("diode_p_ua_c0", "diode_n_ua_c0", "diode_p_ua_c63", "diode_n_ua_c63")
@@ -30,12 +30,7 @@ def least_headroom(text):
 
 def diode_currents(text):
     """Recycled diode currents at codes 000000 and 111111, and the least of them."""
-    figures = {}
-    for name in DIODES:
-        found = values(text, name)
-        if len(found) != 1:
-            raise MeasureError(f"{name} is printed {len(found)} times")
-        figures[name] = found[0]
+    figures = once(text, DIODES)
     figures["diode_min_ua"] = min(figures[name] for name in DIODES)
     return figures
 

@@ -27,6 +27,17 @@ def values(text, name):
     return found
 
 
+def once(text, names):
+    """The number printed under each name, which must be printed exactly once."""
+    found = {}
+    for name in names:
+        printed = values(text, name)
+        if len(printed) != 1:
+            raise MeasureError(f"{name} is printed {len(printed)} times")
+        found[name] = printed[0]
+    return found
+
+
 def run_log():
     """The text of the bench's log in the run folder."""
     folder = os.environ.get("SIGNOFF_DIR")

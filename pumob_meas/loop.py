@@ -2,7 +2,7 @@
 
 import math
 
-from .logs import MeasureError, main, values
+from .logs import MeasureError, main, once, values
 
 
 def phase_margin(phase_deg):
@@ -35,11 +35,10 @@ def worst_loop(text):
         figures[f"pole2_equiv_mhz_{tag}"] = second_pole(ugf, margin) / 1e6
 
     # check the transconductance copy, whose figures the deck prints
-    for name in ("gm_10k_ms", "gm_6meg_ms"):
-        found = values(text, name)
-        if len(found) != 1 or found[0] <= 0:
-            raise MeasureError(f"{name} is missing or not positive")
-        figures[name] = found[0]
+    for name, value in once(text, ("gm_10k_ms", "gm_6meg_ms")).items():
+        if value <= 0:
+            raise MeasureError(f"{name} is not positive")
+        figures[name] = value
 
     slowest = min(range(count), key=ugfs.__getitem__)
     weakest = min(range(count), key=margins.__getitem__)
