@@ -12,7 +12,7 @@ RTL_VVP := build/rtl/pumob_ctrl.vvp
 TESTER_VVP := build/benches/pumob_ctrl_tester.vvp
 LOGIC := rtl/pumob_ctrl.sv benches/tester.sv
 
-.PHONY: all setup rtl layout layout-png demo sim signoff crossings test cpu clean
+.PHONY: all setup rtl layout layout-png flow demo sim signoff crossings test cpu clean
 
 all: rtl
 
@@ -45,6 +45,10 @@ $(CORE_GDS): layout/pumob_core.tcl
 # picture of the drawn core for the documents
 layout-png: $(CORE_GDS)
 	$(PYTHON_EXE) tools/layout_png.py $(CORE_GDS) doc/pumob_core_layout.png
+
+# trim logic through the OpenROAD flow
+flow:
+	$(PYTHON) -m pumob_meas.flow
 
 # main job: the whole circuit at the typical corner
 demo: setup rtl layout

@@ -44,6 +44,8 @@ vgm_out gm_out 0 dc 1.2
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 foreach c 0 32 63
   foreach v 0.5 1.2 1.8
     alterparam code = $c
@@ -64,6 +66,7 @@ foreach c 0 32 63
     echo "point_ugf_hz = $&ugf"
     echo "point_phase_deg = $&phase_ugf"
     echo "point_pole1_hz = $&pole1"
+    wrdata loop_c{$c}_{$v}.txt mag phase
 
     * transconductance at 10 kHz and 6 MHz
     if $c = 32 and $v = 1.2

@@ -47,4 +47,14 @@ foreach c 0 32 63
     destroy all
   end
 end
+
+* spectrum at mid-scale and 1.2 V for the datasheet
+alterparam code = 32
+alterparam vin_dc = 1.2
+reset
+noise v(pad) vin dec 10 1k 10meg
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise_spectrum.txt inoise_spectrum
 .endc

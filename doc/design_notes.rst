@@ -84,7 +84,7 @@ Follower rang while it waited for the pad
    a microsecond to leave the rail. It leaves it in about 20 ns, but without the pad's 20 pF the
    load-compensated follower is unstable and rang between 1.06 and 1.42 V for the whole delay. ngspice
    took about 7,000 of the trim run's 14,000 time points there, and one trim run needed 159 CPU seconds.
-   The delay is now 150 kohm into 1.6 pF.
+   The delay is now 60 kohm into 1.6 pF, about 100 ns.
 
 Noise wrong with KLU
    ngspice's default KLU solver gave noise densities that disagreed with the sparse solver's on the

@@ -151,11 +151,12 @@ waveforms. It was changed for every finding below, and no limit was eased.
    * - L7
      - sw_pad closed at once when trim mode ended, with the open-loop output still at a rail.
      - minor
-     - sw_pad closes only after sw_fb, through a delay of about 1.1 us at tt.
+     - sw_pad closes only after sw_fb, through a delay of 60 kohm into 1.6 pF (about 100 ns), which
+       outlasts the follower's return from the rail.
      - function bench figure pad_excursion_mv
    * - L8
      - The current-control path rolls off below the unity-gain frequency (Gm 0.98 mS at 10 kHz and
-       0.76 mS at 6 MHz at tt), which a comment denied.
+       0.74 mS at 6 MHz at tt), which a comment denied.
      - minor
      - The roll-off is stated beside the sense pair and steering devices.
      - loop bench figures gm_10k_ms, gm_6meg_ms and the pole figures

@@ -23,7 +23,7 @@ xm10 sd_n inn stail tail sg13_hv_pmos w=16u l=4u ng=1 as=5.44p ad=5.44p ps=32.68
 * current control: steering mirrors
 * C:D = 8:1 as published; l=8u strong inversion, because flicker current of a long device is low.
 * The long gates put a pole of this path below the unity-gain frequency: Gm falls from 0.98 mS at
-* 10 kHz to 0.76 mS at 6 MHz at tt, so the steering helps gain and noise only at low frequency.
+* 10 kHz to 0.74 mS at 6 MHz at tt, so the steering helps gain and noise only at low frequency.
 * With the sense pair these are the four largest noise sources of the buffer.
 xm7a sd_p sd_p vss vss sg13_hv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm7b dp_n sd_p vss vss sg13_hv_nmos w=8u l=8u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u

@@ -1,0 +1,464 @@
+PUMOB monitor buffer datasheet
+==============================
+
+PUMOB is a trimmed, low-noise analog monitor buffer for a power-management chip, delivered as a hard
+macro on IHP SG13G2 with sg13_hv devices. A 4:1 transmission-gate mux picks one of four internal nodes
+(0.5 to 1.8 V), and a unity-gain follower drives it onto the analog test pad. The pad and board are
+taken as 20 pF behind 50 ohm, and this load also compensates the follower.
+
+The follower is built on a recycling folded cascode OTA with its current-control circuit. Split PMOS
+input pairs and NMOS cross mirrors (K = 3) reuse the folding devices, and a small sense pair with 8:1
+steering mirrors takes quiescent current away from the recycled branch, which raises both the
+transconductance and the output resistance. A low-voltage PMOS cascoded mirror gives the single-ended
+output. A beta multiplier on rppd biases the OTA and the trim DAC, and has its own start-up circuit.
+
+The OTA's offset is trimmed at production test by a 6-bit binary current DAC that steers each bit into
+one of the two folding nodes. In trim mode the follower is opened, both OTA inputs are tied to a 1.2 V
+common mode, a Schmitt inverter reads the sign of the open-loop output, and a successive-approximation
+search in the control logic sets the code in six tester clocks. A half-step cell adds the bit-0 current
+to fold_p during the search only, so the search rounds to the nearest code instead of truncating. The
+control logic (mode decode, search and code mux) runs from its own supply, vdd_logic, and reaches the
+analog side through twelve level shifters.
+
+The drawn core of the macro is the OTA with its trim DAC (pumob_core). Its input half-pairs sit in one
+common-centroid row, and the DAC's 63 unit sources and the half-step unit form one array about its
+centre line.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+   * - Analog supply vdd
+     - 3.0 to 3.6 V
+   * - Logic supply vdd_logic
+     - 1.08 to 1.32 V
+   * - Temperature
+     - -40 to 105 C
+   * - Monitored inputs in0 to in3
+     - 0.5 to 1.8 V
+   * - Pad load
+     - 20 pF behind 50 ohm
+   * - Tester clock clk
+     - 20 kHz, in trim mode only
+
+The corners below are the ones that every figure of this datasheet is judged at. The passives (rppd,
+rhigh and MIM capacitors) and the bipolars follow the transistors' corner, and the trim rows run at
+27 C with the supply at both ends of its range.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors
+     - vdd
+     - vdd_logic
+     - Temperature
+     - Passives
+   * - tt
+     - typical
+     - 3.3 V
+     - 1.2 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - slow
+     - 3.0 V
+     - 1.08 V
+     - -40 C
+     - wcs
+   * - ss_hot
+     - slow
+     - 3.0 V
+     - 1.08 V
+     - 105 C
+     - wcs
+   * - ff_hot
+     - fast
+     - 3.6 V
+     - 1.32 V
+     - 105 C
+     - bcs
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 16 52
+
+   * - Name
+     - Direction
+     - Domain
+     - Description
+   * - vdd, vss
+     - supply
+     - 3.0 to 3.6 V
+     - Analog supply and ground
+   * - vdd_logic
+     - supply
+     - 1.08 to 1.32 V
+     - Supply of the control logic and the low side of the level shifters
+   * - in0 to in3
+     - analog input
+     - 0.5 to 1.8 V
+     - Monitored nodes
+   * - pad
+     - analog output
+     - 0.5 to 1.8 V
+     - To the analog test pad. Released (high impedance) in trim mode and while disabled
+   * - sel[1:0]
+     - input
+     - vdd_logic
+     - Channel select, applied in normal mode
+   * - en
+     - input
+     - vdd_logic
+     - Enable. Low resets the control logic asynchronously and removes all analog current
+   * - trim_mode
+     - input
+     - vdd_logic
+     - Trim mode. Has a setup time to the first rising edge of clk, and clears the search when low
+   * - clk
+     - input
+     - vdd_logic
+     - Tester clock, 20 kHz, used only by the trim search. It may stop at any time outside a search
+   * - trim_code[5:0]
+     - input
+     - vdd_logic
+     - Programmed trim code, applied in normal mode. 100000 is mid-scale
+   * - trim_result[5:0]
+     - output
+     - vdd_logic
+     - Result of the last complete trim search, 100000 after reset
+
+Modes
+-----
+
+The mode is decoded from en and trim_mode without the clock. In normal mode the DAC takes its code from
+trim_code, and no register of the control logic acts, so the buffer works from power-up whatever the
+registers hold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - en
+     - trim_mode
+     - Mux
+     - sw_fb
+     - sw_cm_p, sw_cm_n
+     - sw_pad
+     - Schmitt inverter, vcm
+     - DAC code
+   * - Disabled
+     - 0
+     - either
+     - open
+     - open
+     - open
+     - open
+     - off
+     - 000000, no current
+   * - Normal
+     - 1
+     - 0
+     - selected channel
+     - closed
+     - open
+     - closed
+     - off
+     - trim_code
+   * - Trim
+     - 1
+     - 1
+     - open
+     - open
+     - closed
+     - open
+     - on
+     - search register, plus the half-step cell
+
+Every change between modes and channels is break-before-make, and the interlocks are in the analog
+switch drivers. Each switch closes only once the level-shifted gate of the switch it conflicts with is
+off. sw_fb waits for both sw_cm switches, the sw_cm switches wait for sw_fb, sw_cm_p also waits for the
+mux, and each mux channel waits for the other three and for a short closing delay of its own. The
+function bench measured no overlap between any conflicting pair at any corner.
+
+The pad is released in trim mode and while disabled, so that a tester can drive or measure it. sw_pad
+closes only after sw_fb has closed and the follower has left the rail at which the open-loop search
+left it. The pad then moves from whatever level the tester left on it to the channel's voltage. This
+is a large step, and it undershoots (39 mV at tt, function bench).
+
+Leaving trim mode needs no clock. trim_mode low opens sw_cm_p and sw_cm_n first. sw_fb and the
+selected channel close after them, sw_pad closes last, and the DAC takes trim_code at once.
+
+Trim procedure
+--------------
+
+The search compares the follower's open-loop output with the Schmitt inverter's threshold, six bits
+from the most significant down, and writes the code to trim_result on the sixth rising edge of clk.
+Trim at 27 C.
+
+1. Bring up vdd and vdd_logic, and set en high.
+2. Raise trim_mode at least half a clock period (25 us) before the first rising edge of clk. The
+   DAC goes to 100000 as soon as trim_mode rises, and the open-loop output and the Schmitt inverter
+   settle within that half period.
+3. Give six rising edges of clk at 20 kHz. The first edge decides bit 5, and the sixth decides bit 0
+   and writes trim_result.
+4. Read trim_result after the sixth rising edge.
+5. Program the result on trim_code.
+6. Clear trim_mode away from any rising edge of clk. The clock may then stop.
+
+From trim_mode rising to trim_result takes 275 us at 20 kHz. In the trim bench trim_mode rises 25 us
+before the first edge, trim_result changes on the sixth edge, and trim_mode falls 30 us after it with
+the clock stopped low.
+
+Note that trim_mode is not synchronised to clk. Its rise must lead the first rising edge by the setup
+time above, and its fall must stay clear of the rising edges, because it clears the search
+asynchronously and trim_result is written on the sixth edge from that search. Edges of clk after the
+sixth change nothing.
+
+A search cut short never writes trim_result. If trim_mode falls before the sixth rising edge, the
+search register returns to 100000 and trim_result keeps its previous value, so you must start again
+from step 2. en low resets trim_result to 100000.
+
+Electrical characteristics
+--------------------------
+
+The table gives every row of the specification, with the project's own rows, over the corners above
+and, for the offset rows, over 20 mismatch samples (10 for the drift). Min and Max are the least and
+greatest values of the row over its corners, supply points and samples. Typ is the value at tt. Where
+the tt corner has several points (both supply ends or mismatch samples), Typ is their mean and is
+marked so, and for trim_range it is the mean untrimmed offset at tt. The limit is the specification's,
+and a stretch row is printed but gates nothing.
+
+Every bench of the sign-off run simulates the capacitance-only Magic extraction of pumob_core and the
+other blocks from their SPICE schematics. The View column says so as extracted pumob_core. signoff's
+own table prints these rows as on the schematic, while each run's netlist holds the extraction.
+
+The noise figures are a .noise estimate at 100 kHz on that netlist, with the mux and the trim DAC
+included and the bench's source resistors noiseless. ngspice has no periodic noise analysis and its
+devices are silent in transient, so no noise figure here comes from a switching or transient run.
+
+.. include:: datasheet_results.rst
+
+The pad_released figures are below what the run resolves. The few pA printed are the shunt leakage
+of the bench's own relay nodes, not current drawn by the macro.
+
+The noise_stretch row misses its stretch limit at ss_hot and ff_hot. Most of the noise at 100 kHz
+comes from the current-control path, where the 8:1 steering mirrors and K = 3 multiply the sense
+pair's noise into the output (see OTA design).
+
+The same sign-off run printed the figures below at tt, with their range over the four corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 26 20
+
+   * - Figure
+     - tt
+     - Range over corners
+     - Bench
+   * - Supply current in trim mode, both supplies
+     - 160.0 uA
+     - tt only
+     - supply
+   * - Supply current while disabled, both supplies
+     - 0.0077 uA
+     - tt only
+     - supply
+   * - Trim DAC step (bit 0), at the follower's input
+     - 0.733 mV
+     - 0.584 (ss_cold) to 0.941 mV (ff_hot)
+     - dac
+   * - Pad undershoot when trim mode ends
+     - 39 mV
+     - 26 (ff_hot) to 39 mV (tt)
+     - function
+   * - Kick at a 100 kohm channel when the mux closes onto it
+     - 166 mV
+     - 162 (ss_hot) to 167 mV (ff_hot)
+     - function
+   * - Tracking error of channels 0 to 3 after trim
+     - 0.22, 0.26, 0.30, 0.32 mV
+     - worst 0.43 mV (ss_hot)
+     - function
+
+The kick comes from the charge that the mux's common node holds from the previous channel. If you
+monitor a high-impedance node, such as a divider tap, allow it to recover after each change of sel.
+
+Plots
+-----
+
+.. figure:: plots/loop_gain.png
+
+   Loop gain and phase of the follower with the pad load, at codes 000000, 100000 and 111111 and
+   inputs of 0.5, 1.2 and 1.8 V. signoff sim of the loop bench at tt on the extracted core,
+   2026-12-25, whose unity-gain frequency and phase margin equal those of the sign-off run.
+
+.. figure:: plots/noise_corners.png
+
+   Input-referred noise at 100 kHz (.noise estimate) at each code and input of the noise bench, at
+   every corner. Sign-off run of 2026-12-25.
+
+.. figure:: plots/trim_offsets.png
+
+   Untrimmed offset at code 100000 and signed offset after the search, for each of the 20 mismatch
+   samples at tt, ss_hot and ff_hot, each at 3.0 and 3.6 V and 27 C. Trim bench of the sign-off run
+   of 2026-12-25.
+
+.. figure:: plots/settle_step.png
+
+   Pad voltage for a 0.5 to 1.5 V step and back, through the 1 kohm source, at code 100000. Settle
+   bench of the sign-off run of 2026-12-25, at tt.
+
+OTA design
+----------
+
+The OTA starts from the current-controlled recycling folded cascode of "Improved Recycle Folded Cascode
+OTA with Current Control Circuit" (N. Mukahar and S. A. Che Kar), Section II and Fig. 3. The recycling
+factor K = 3 of the cross mirrors is the one published in "The Recycling Folded Cascode: A General
+Enhancement of the Folded Cascode Amplifier" (R. S. Assaad and J. Silva-Martinez). The published design
+(Section III) uses 100 nm channels throughout, about 200 mV of overdrive on every device, a 100 uA tail
+on a 1 V supply and a 5 pF load, and Table I of that paper gives 57.96 dB of DC gain, 231.7 MHz of
+unity-gain bandwidth and 40 degrees of phase margin. PUMOB keeps the topology and both current ratios,
+and resizes every device for the sg13_hv devices, the 3.0 V minimum supply, flicker noise at 100 kHz
+and the pad load. The sizes below are those of the netlist, at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 18 26 38
+
+   * - Devices
+     - Published
+     - PUMOB
+     - Reason
+   * - Cross mirrors xm3a:xm3b, xm4a:xm4b
+     - K = 3 (recycling folded cascode paper)
+     - K = 3 kept, 60/1 um against 20/1 um
+     - The diode carries 7 uA (15 uA of the half-pair less the 8 uA steering sink) and the folding side
+       21 uA. l = 1 um keeps each diode node near 0.25 pF, a pole above 60 MHz, and 0.3 uA per square
+       keeps the sink's saturation voltage near 0.12 V.
+   * - Steering mirrors xm7a:xm7b, xm8a:xm8b
+     - C:D = 8:1 (Section III), 100 nm
+     - 8:1 kept, 8/8 um against 1/8 um
+     - Long devices in strong inversion for low flicker noise, because these mirrors and the sense pair
+       are the buffer's largest noise sources. The long gates put a pole of the current-control path
+       below the unity-gain frequency (L8 in the design review). The transconductance falls from
+       0.98 mS at 10 kHz to 0.74 mS at 6 MHz (loop bench, tt), so the steering helps gain and noise
+       only at low frequency.
+   * - Input half-pairs xm1a, xm1b, xm2a, xm2b
+     - 100 nm, about 200 mV overdrive
+     - 80/1 um each, 15 uA, weak inversion
+     - 80 um² of gate keeps the PMOS flicker noise near 3 nV/rtHz, and weak inversion gives the most
+       transconductance per current. Each pair sits in its own n-well tied to the tail, so an input at
+       1.8 V needs no body-effect headroom on a 3.0 V supply.
+   * - Sense pair xm9, xm10 and its tail
+     - 100 nm
+     - 16/4 um, 1 uA per side, tail 8/2 um
+     - The 8:1 mirrors and K = 3 multiply the sense pair's flicker noise by 24 into the output, so each
+       device has 64 um² of gate. It shares the input pairs' well.
+   * - Tail xm_tail
+     - 100 uA
+     - 240/2 um, 60 uA (12 bias units)
+     - A saturation voltage of 0.15 V leaves room for inputs at 1.8 V on a 3.0 V supply.
+   * - NMOS cascodes xm5p, xm5n
+     - about 200 mV overdrive
+     - 96/1 um, 24 uA, weak inversion
+     - A saturation voltage near 0.1 V, biased from a replica of the sink, so that the output reaches
+       0.5 V at ff_hot (R2 in the design review).
+   * - PMOS output mirror xm6p, xm6n and cascodes xm7p, xm7n
+     - about 200 mV overdrive
+     - mirror 22/1 um in strong inversion (0.35 V overdrive), cascodes 96/1 um
+     - A low-voltage cascoded mirror with 0.5 V across the mirror from the bias replica, so that the
+       output reaches 1.8 V.
+   * - Folding nodes fold_p, fold_n
+     - no trim
+     - trim DAC and a standing sink of 30 uA at each node
+     - The sinks carry the DAC's common-mode current plus margin, so that no folding branch empties at
+       codes 000000 and 111111 (R3 in the design review).
+   * - Load and compensation
+     - 5 pF
+     - 20 pF behind 50 ohm, load-compensated
+     - The specification's pad load. Every internal pole is placed at 4 times the ff_hot unity-gain
+       frequency or above (R1 in the design review), and the follower reaches 5.65 MHz with 77.6
+       degrees of phase margin at tt.
+
+Model agreement
+---------------
+
+**Not built yet.** The real-number SystemVerilog model of the buffer and its trim loop takes its
+parameters from the corner benches of the same run. Its 0.1 % settling time for the step of the
+settle bench must agree with the transistors' within the limit of the model_settling row, at every
+corner. The model bench will leave the transistor and model steps in its run folders, and tools/plots.py
+draws them into one plot. Until that bench runs, the table below has no figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Settling, transistors
+     - Settling, model
+     - Difference
+     - Run
+   * - tt
+     - not built yet
+     - not built yet
+     - not built yet
+     - not built yet
+   * - ss_cold
+     - not built yet
+     - not built yet
+     - not built yet
+     - not built yet
+   * - ss_hot
+     - not built yet
+     - not built yet
+     - not built yet
+     - not built yet
+   * - ff_hot
+     - not built yet
+     - not built yet
+     - not built yet
+     - not built yet
+
+Control logic verification
+--------------------------
+
+**Not built yet.** The search logic has a self-checking SystemVerilog bench around the buffer model,
+which covers every abort point of the search and both ends of the trim range, and a reset test in
+Icarus that fails on any unknown output. It also goes through the sg13g2_stdcell OpenROAD flow, which
+must route it with no violation and leave no negative slack at the slow and fast corners with a 5 %
+derate. None of these has run yet, so the table below has no figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - What it holds
+     - Result
+     - Run
+   * - sar_bench
+     - Failed checks of the self-checking bench, every abort point and range edge
+     - not built yet
+     - not built yet
+   * - sar_reset
+     - Outputs unknown after reset in Icarus
+     - not built yet
+     - not built yet
+   * - flow_slack_slow
+     - Worst slack at the slow corner with derate
+     - not built yet
+     - not built yet
+   * - flow_slack_fast
+     - Worst slack at the fast corner with derate
+     - not built yet
+     - not built yet
+   * - flow_violations
+     - Routing and DRC violations
+     - not built yet
+     - not built yet

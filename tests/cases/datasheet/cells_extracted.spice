@@ -1,0 +1,4 @@
+* The cells of bench
+* core, extracted by Magic
+.subckt core a b
+.ends

@@ -1,0 +1,3 @@
+* The cells of bench
+.subckt core a b
+.ends

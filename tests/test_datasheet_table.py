@@ -1,0 +1,175 @@
+"""Datasheet results table."""
+
+import json
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASE = ROOT / "tests" / "cases" / "datasheet"
+CONFIG = "tests/cases/datasheet/config.toml"
+RUNS = {"gain": "tt", "noise": "tt", "trim": "tt_temp_27_vdd_3.0_sample_1", "drift": "tt_sample_1"}
+
+sys.path.insert(0, str(ROOT / "tools"))
+import datasheet_table  # noqa: E402
+
+
+def lay_out_run(folder, report=None, values=None):
+    """A run folder as signoff leaves it: report.json beside spec/ with its values and run folders."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "report.json").write_text(report if report is not None else (CASE / "report.json").read_text())
+    (folder / "spec").mkdir()
+    (folder / "spec" / "values.csv").write_text(values if values is not None else (CASE / "values.csv").read_text())
+    for bench, run in RUNS.items():
+        (folder / "spec" / bench / run).mkdir(parents=True)
+        cells = "cells_schematic.spice" if bench == "drift" else "cells_extracted.spice"
+        shutil.copy(CASE / cells, folder / "spec" / bench / run / "cells.spice")
+    return folder / "report.json"
+
+
+def rows_of(report):
+    return {row.name: row for row in datasheet_table.read_report(report, CONFIG, "case run")}
+
+
+@pytest.fixture(autouse=True)
+def project_root(monkeypatch):
+    monkeypatch.chdir(ROOT)
+
+
+def test_known_report(tmp_path):
+    print("rows of the test report against their known figures")
+    rows = rows_of(lay_out_run(tmp_path / "run"))
+    assert list(rows) == ["gain", "noise", "offset", "model_settling", "drift", "ratio"]
+
+    gain = rows["gain"]
+    assert (gain.low, gain.typical, gain.high) == ("61.5", "65", "70.25")
+    assert (gain.limit, gain.unit, gain.result, gain.view) == ("at least 60", "dB", "met", "extracted core")
+
+    noise = rows["noise"]
+    assert (noise.low, noise.typical, noise.high, noise.limit) == ("12", "20", "28.5", "at most 30")
+
+    offset = rows["offset"]
+    assert (offset.low, offset.typical, offset.high) == ("-4.5", "0.5 (mean)", "3.5")
+    assert offset.limit == "at least -20, at most 20"
+
+    ratio = rows["ratio"]
+    assert (ratio.low, ratio.typical, ratio.high, ratio.unit) == ("0.9998", "1.0004", "1.0004", "")
+
+    drift = rows["drift"]
+    assert (drift.low, drift.typical, drift.high) == ("1.5", "4 (mean of 2)", "6.5")
+    assert (drift.limit, drift.result) == ("at most 5 (stretch)", "missed")
+    assert drift.view == "schematic (core not extracted)"
+
+    model = rows["model_settling"]
+    assert model.result == "pending: the model is not built yet"
+    assert (model.low, model.typical, model.high, model.view) == ("not built", "not built", "not built", "model")
+
+
+def test_values_in_either_order(tmp_path):
+    print("the same rows from the values in written and reversed order")
+    lines = (CASE / "values.csv").read_text().splitlines()
+    reversed_values = "\n".join([lines[0]] + lines[:0:-1]) + "\n"
+    forward = rows_of(lay_out_run(tmp_path / "forward"))
+    backward = rows_of(lay_out_run(tmp_path / "backward", values=reversed_values))
+    for name in forward:
+        if name == "offset":
+            continue
+        assert forward[name] == backward[name]
+
+    # The bounds of a statistic row are pairs, so reversing them keeps each midpoint
+    assert backward["offset"].typical == "0.5 (mean)"
+
+
+def test_swapped_range_fails(tmp_path):
+    print("a report whose range runs from greatest to least")
+    text = (CASE / "report.json").read_text().replace("from 61.5 to 70.25", "from 70.25 to 61.5")
+    with pytest.raises(datasheet_table.TableError, match="least 70.25 above greatest 61.5"):
+        rows_of(lay_out_run(tmp_path / "run", report=text))
+
+
+def test_worst_at_the_wrong_end_fails(tmp_path):
+    print("a lower-bounded row whose worst is its greatest value")
+    text = (CASE / "report.json").read_text().replace("61.5 dB (at least 60) at ff_hot", "70.25 dB (at least 60) at ss_cold")
+    with pytest.raises(datasheet_table.TableError, match="not the limiting end"):
+        rows_of(lay_out_run(tmp_path / "run", report=text))
+
+
+def test_lost_sign_fails(tmp_path):
+    print("a report range that disagrees with the run's values by a sign")
+    text = (CASE / "report.json").read_text().replace("from -4.5 to 3.5", "from 4.5 to 3.5")
+    with pytest.raises(datasheet_table.TableError):
+        rows_of(lay_out_run(tmp_path / "run", report=text))
+    values = (CASE / "values.csv").read_text().replace("ss_hot, 3sigma of 3 samples\",-4.5", "ss_hot, 3sigma of 3 samples\",4.5")
+    with pytest.raises(datasheet_table.TableError, match="disagree"):
+        rows_of(lay_out_run(tmp_path / "other", values=values))
+
+
+def test_limit_unlike_the_specification_fails(tmp_path):
+    print("a report judged against another limit than the configuration's")
+    text = (CASE / "report.json").read_text().replace("(at most 30)", "(at most 35)")
+    with pytest.raises(datasheet_table.TableError, match="limit"):
+        rows_of(lay_out_run(tmp_path / "run", report=text))
+
+
+def test_garbled_row_fails(tmp_path):
+    print("a row whose text is not a figure")
+    text = (CASE / "report.json").read_text().replace("28.5 nV/rtHz (at most 30)", "about thirty nV/rtHz")
+    with pytest.raises(datasheet_table.TableError, match="can't read"):
+        rows_of(lay_out_run(tmp_path / "run", report=text))
+
+
+def test_missing_row_fails(tmp_path):
+    print("a report without one of the configuration's rows")
+    report = json.loads((CASE / "report.json").read_text())
+    report["checks"]["spec"]["items"] = [item for item in report["checks"]["spec"]["items"] if item["name"] != "noise"]
+    with pytest.raises(datasheet_table.TableError, match="noise is not in the report"):
+        rows_of(lay_out_run(tmp_path / "run", report=json.dumps(report)))
+
+
+def run_script(*arguments):
+    return subprocess.run([sys.executable, "tools/datasheet_table.py", "--run", "case run", "--config", CONFIG,
+                           "--core-config", CONFIG, *map(str, arguments)], capture_output=True, text=True)
+
+
+def test_script_writes_the_table(tmp_path):
+    print("the script's table, both reports given")
+    report = lay_out_run(tmp_path / "run")
+    out = tmp_path / "table.rst"
+    result = run_script("--report", report, "--core-report", report, "--out", out)
+    assert result.returncode == 0, result.stderr
+    text = out.read_text()
+    assert text.startswith(".. Generated by tools/datasheet_table.py")
+    assert "   * - gain\n     - Open-loop gain\n     - 61.5\n     - 65\n     - 70.25\n" in text
+
+
+def test_missing_report_fails(tmp_path):
+    print("a missing report stops the script and writes nothing")
+    out = tmp_path / "table.rst"
+    report = lay_out_run(tmp_path / "run")
+    result = run_script("--report", tmp_path / "absent.json", "--core-report", report, "--out", out)
+    assert result.returncode == 1
+    assert "no report at" in result.stderr
+    assert not out.exists()
+
+
+def test_truncated_report_fails(tmp_path):
+    print("a truncated report stops the script and writes nothing")
+    out = tmp_path / "table.rst"
+    text = (CASE / "report.json").read_text()
+    report = lay_out_run(tmp_path / "run", report=text[: len(text) // 2])
+    result = run_script("--report", report, "--core-report", report, "--out", out)
+    assert result.returncode == 1
+    assert "not a readable report" in result.stderr
+    assert not out.exists()
+
+
+def test_report_without_spec_check_fails(tmp_path):
+    print("a partial run that left the spec check out")
+    report = json.loads((CASE / "report.json").read_text())
+    report["not_run"] = ["spec"]
+    path = lay_out_run(tmp_path / "run", report=json.dumps(report))
+    with pytest.raises(datasheet_table.TableError, match="spec check was not run"):
+        rows_of(path)

@@ -1,0 +1,184 @@
+"""Tests of the model's parameter extraction and of the model's own step."""
+
+import math
+import os
+from pathlib import Path
+
+import numpy
+import pytest
+
+from pumob_meas import model
+from pumob_meas.logs import MeasureError, read_table
+from pumob_meas.settle import settling
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def ac_table(frequency, values, sign=1.0):
+    rows = ["frequency i(vout_o) i(vout_o)"]
+    rows += [f"{f:.9e} {sign * v.real:.9e} {sign * v.imag:.9e}" for f, v in zip(frequency, values)]
+    return "\n".join(rows) + "\n"
+
+
+def doublet_gm(frequency, gm0, share, doublet_hz, pole_hz):
+    s = 2j * numpy.pi * frequency
+    return gm0 * (share + (1 - share) / (1 + s / (2 * numpy.pi * doublet_hz))) / (1 + s / (2 * numpy.pi * pole_hz))
+
+
+# transconductance fit
+def test_fit_finds_a_known_doublet_and_pole():
+    frequency = numpy.logspace(1, 9, 321)
+    gm = doublet_gm(frequency, 1e-3, 0.7, 2e6, 60e6)
+    share, td, t2 = model.doublet_fit(frequency, gm, 25e6)
+    assert share == pytest.approx(0.7, abs=0.01)
+    assert 1 / (2 * math.pi * td) == pytest.approx(2e6, rel=0.05)
+    assert 1 / (2 * math.pi * t2) == pytest.approx(60e6, rel=0.1)
+
+
+def test_fit_without_a_doublet_keeps_the_whole_current_fast():
+    frequency = numpy.logspace(1, 9, 321)
+    gm = doublet_gm(frequency, 1e-3, 1.0, 1e6, 40e6)
+    share, _, t2 = model.doublet_fit(frequency, gm, 25e6)
+    assert share > 0.97
+    assert 1 / (2 * math.pi * t2) == pytest.approx(40e6, rel=0.1)
+
+
+def test_fit_refuses_too_few_points():
+    frequency = numpy.logspace(1, 3, 5)
+    with pytest.raises(MeasureError):
+        model.doublet_fit(frequency, doublet_gm(frequency, 1e-3, 0.7, 2e6, 60e6), 25e6)
+
+
+# AC tables
+def test_ac_table_reads_complex_values_with_sign():
+    frequency, values = model.read_ac(ac_table([10, 100, 1000], [1 + 2j, 3 - 1j, -2j]), sign=-1.0)
+    assert list(frequency) == [10, 100, 1000]
+    assert values[0] == -1 - 2j
+    assert values[1] == -3 + 1j
+
+
+def test_ac_table_without_its_imaginary_part_fails():
+    with pytest.raises(MeasureError):
+        model.read_ac("frequency i(vout_o)\n10 1\n100 2\n")
+
+
+def test_garbled_ac_row_fails():
+    with pytest.raises(MeasureError):
+        model.read_ac("frequency i(vout_o) i(vout_o)\n10 1 0\n100 x 0\n")
+
+
+# Schmitt trips
+def schmitt_table(rise_trip, fall_trip):
+    rows = ["time v(in) v(out)"]
+    for index in range(401):
+        time = index * 0.1e-6
+        vin = 0.6 + 1.2 * (time / 20e-6 if time <= 20e-6 else (40e-6 - time) / 20e-6)
+        rising = time <= 20e-6
+        high = vin > rise_trip if rising else vin > fall_trip
+        rows.append(f"{time:.6e} {vin:.6e} {1.2 if high else 0.0:.6e}")
+    return "\n".join(rows) + "\n"
+
+
+def test_schmitt_trips_known_levels():
+    rise, fall = model.schmitt_trips(read_table(schmitt_table(1.31, 1.16)))
+    assert rise == pytest.approx(1.31, abs=0.01)
+    assert fall == pytest.approx(1.16, abs=0.01)
+
+
+def test_schmitt_that_never_switches_fails():
+    with pytest.raises(MeasureError):
+        model.schmitt_trips(read_table(schmitt_table(2.5, 2.5)))
+
+
+# comparison
+def test_comparison_in_both_orders():
+    transistor = {"settle_us": 0.4, "rise_us": 0.4, "fall_us": 0.3}
+    slow = {"settle_us": 0.5, "rise_us": 0.5, "fall_us": 0.2}
+    fast = {"settle_us": 0.3, "rise_us": 0.3, "fall_us": 0.2}
+    assert model.compare(transistor, slow)["settle_error_pct"] == pytest.approx(25.0)
+    assert model.compare(transistor, fast)["settle_error_pct"] == pytest.approx(25.0)
+    assert model.compare(slow, transistor)["settle_error_pct"] == pytest.approx(20.0)
+
+
+def test_comparison_with_a_zero_step_fails():
+    with pytest.raises(MeasureError):
+        model.compare({"settle_us": 0.0, "rise_us": 0.0, "fall_us": 0.0}, {"settle_us": 0.3, "rise_us": 0.3, "fall_us": 0.2})
+
+
+# block-run points
+POINTS_LOG = """model_out_mid = 4.0e-04
+model_level_v = 1.2
+model_sw_pad_drop = 5.0e-03
+model_i_pad = 1.0e-04
+model_out_code0 = -2.1e-02
+model_out_code63 = 2.31e-02
+model_out_half = 6.0e-05
+model_vcm = 1.199
+model_i_source = 1.2e-04
+model_i_sink = 0.9e-04
+"""
+
+
+def block_tables():
+    frequency = numpy.logspace(1, 9, 321)
+    gm = ac_table(frequency, doublet_gm(frequency, 1e-3, 0.75, 2e6, 50e6))
+    admittance = 1 / 10e6 + 2j * numpy.pi * frequency * 0.1e-12
+    yout = ac_table(frequency, admittance, sign=-1.0)
+    return gm, yout, schmitt_table(1.3, 1.15)
+
+
+def test_parameters_from_known_points():
+    gm, yout, schmitt = block_tables()
+    found = model.parameters(POINTS_LOG, gm, yout, schmitt, 3.3)
+    assert found["GM"] == pytest.approx(1e-3, rel=1e-3)
+    assert found["ROUT"] == pytest.approx(10e6, rel=1e-3)
+    assert found["COUT"] == pytest.approx(0.1e-12, rel=0.02)
+    assert found["VOS"] == pytest.approx(0.4e-3)
+    assert found["STEP"] == pytest.approx(0.7e-3)
+    assert found["HALF"] == pytest.approx(-0.34e-3)
+    assert found["ISOURCE"] == pytest.approx(120e-6)
+    assert found["ISINK"] == pytest.approx(90e-6)
+    assert found["RPAD_SW"] == pytest.approx(50.0)
+    assert found["VTRIP_UP"] > found["VTRIP_DN"]
+
+
+def test_point_printed_twice_fails():
+    gm, yout, schmitt = block_tables()
+    with pytest.raises(MeasureError):
+        model.parameters(POINTS_LOG + "model_vcm = 1.2\n", gm, yout, schmitt, 3.3)
+
+
+def test_missing_point_fails():
+    gm, yout, schmitt = block_tables()
+    text = POINTS_LOG.replace("model_i_sink = 0.9e-04\n", "")
+    with pytest.raises(MeasureError):
+        model.parameters(text, gm, yout, schmitt, 3.3)
+
+
+# the model's own step
+LINEAR = {"GM": 1e-3, "ROUT": 1e12, "COUT": 1e-15, "A_FAST": 1.0, "TAU_D": 1e-9, "TAU2": 1e-12,
+          "ISOURCE": 1.0, "ISINK": 1.0, "VOUT0": 1.2, "VOS": 0.0, "STEP": 0.7e-3, "HALF": -0.35e-3,
+          "RPAD_SW": 1e-3, "VTRIP_UP": 1.3, "VTRIP_DN": 1.15, "VCM": 1.2, "VDD": 3.3}
+
+
+def model_step(tmp_path, **changes):
+    os.chdir(ROOT)
+    return settling(read_table(model.model_settle(tmp_path, {**LINEAR, **changes})))
+
+
+def test_linear_model_settles_as_one_pole(tmp_path):
+    # One pole of 20 pF through 1/gm plus 50 ohm, driven by the source's 10 ns ramp.
+    tau = 20e-12 * (1 / 1e-3 + 50)
+    ramp = 10e-9
+    residue = tau / ramp * (math.exp(ramp / tau) - 1) / (1 + 1e-3 * 50)
+    expected = (tau * math.log(residue / 1e-3)) * 1e6
+    found = model_step(tmp_path)
+    assert found["rise_us"] == pytest.approx(expected, rel=0.03)
+    assert found["fall_us"] == pytest.approx(expected, rel=0.03)
+
+
+def test_slew_limit_slows_only_its_own_edge(tmp_path):
+    # 20 uA into 20 pF moves 1 V in 1 us.
+    found = model_step(tmp_path, ISOURCE=20e-6)
+    assert found["rise_us"] > 0.9
+    assert found["fall_us"] < 0.3

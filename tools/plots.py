@@ -1,0 +1,282 @@
+"""Datasheet plots"""
+
+import argparse
+import datetime
+import glob
+import math
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+OUT = Path("doc/plots")
+SIZE = (6.4, 4.0)
+DPI = 100
+
+LOOP = Path("build/signoff/pumob/spec/loop/tt")
+NOISE = Path("build/signoff/pumob/spec/noise/tt")
+SIGNOFF = Path("build/signoff/pumob/spec")
+MODEL_RUNS = "build/signoff/pumob/spec/model/tt*"
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class PlotError(Exception):
+    """Data that a plot can't be made from."""
+
+
+def read_wrdata(path):
+    """Columns of a file that ngspice's wrdata wrote with wr_singlescale and wr_vecnames, by name."""
+    try:
+        lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    except FileNotFoundError:
+        raise PlotError(f"no data at {path}") from None
+    if len(lines) < 3:
+        raise PlotError(f"{path} holds fewer than two points")
+    names, columns = lines[0], [[] for _ in lines[0]]
+    if any(re.fullmatch(NUMBER, name) for name in names):
+        raise PlotError(f"{path} has no vector names in its first line")
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise PlotError(f"{path}, line {number}: {len(fields)} columns under {len(names)} names")
+        for column, field in zip(columns, fields):
+            try:
+                value = float(field)
+            except ValueError:
+                raise PlotError(f"{path}, line {number}: {field!r} is not a number") from None
+            if not math.isfinite(value):
+                raise PlotError(f"{path}, line {number}: {field}")
+            column.append(value)
+    return dict(zip(names, columns))
+
+
+def read_figures(path):
+    """Figures printed as 'name = number' in a post log."""
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise PlotError(f"no figures at {path}") from None
+    return {match[1]: float(match[2]) for match in re.finditer(rf"(?m)^(\w+) = ({NUMBER})\s*$", text)}
+
+
+def run_date(path):
+    stamp = Path(path).stat().st_mtime
+    return datetime.datetime.fromtimestamp(stamp, datetime.timezone.utc).date().isoformat()
+
+
+def column(table, name, path):
+    if name not in table:
+        raise PlotError(f"{path} has no column {name}")
+    return table[name]
+
+
+def save(figure, out):
+    out.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(out, dpi=DPI, pil_kwargs={"optimize": True})
+    plt.close(figure)
+    print(f"wrote {out} ({out.stat().st_size // 1024} kB)")
+
+
+def plot_loop(folder, out):
+    files = sorted(Path(folder).glob("loop_c*_*.txt"))
+    if not files:
+        raise PlotError(f"no loop_c*_*.txt in {folder}; the loop bench writes them with its wrdata line")
+    figures = read_figures(Path(folder) / "post.log")
+    figure, (gain_axis, phase_axis) = plt.subplots(2, 1, sharex=True, figsize=SIZE)
+
+    # Draw every code and input, mid-scale at 1.2 V on top
+    for path in files:
+        match = re.fullmatch(r"loop_c(\d+)_([\d.]+)\.txt", path.name)
+        table = read_wrdata(path)
+        frequency = column(table, "frequency", path)
+        main = match and match[1] == "32" and match[2] == "1.2"
+        style = {"color": "tab:blue", "linewidth": 1.6, "zorder": 3} if main else {"color": "0.7", "linewidth": 0.8}
+        label = "code 100000, 1.2 V" if main else None
+        gain_axis.semilogx(frequency, column(table, "mag", path), label=label, **style)
+        phase_axis.semilogx(frequency, column(table, "phase", path), **style)
+    gain_axis.plot([], [], color="0.7", linewidth=0.8, label="codes 000000, 111111; 0.5 and 1.8 V")
+
+    gain_axis.axhline(0, color="black", linewidth=0.5)
+    gain_axis.set_ylabel("loop gain (dB)")
+    gain_axis.legend(fontsize=7, loc="lower left")
+    phase_axis.set_ylabel("phase (deg)")
+    phase_axis.set_xlabel("frequency (Hz)")
+    if "ugf_mhz" in figures and "pm_deg" in figures:
+        phase_axis.text(0.99, 0.9, f"worst point: unity gain {figures['ugf_mhz']:.2f} MHz, "
+                        f"phase margin {figures['pm_deg']:.1f} deg", transform=phase_axis.transAxes,
+                        ha="right", va="top", fontsize=7)
+    for axis in (gain_axis, phase_axis):
+        axis.grid(True, which="both", linewidth=0.3)
+    gain_axis.set_title(f"Follower loop, loop bench at tt, run of {run_date(files[0])}", fontsize=9)
+    figure.tight_layout()
+    save(figure, out)
+
+
+def plot_noise(folder, out):
+    files = sorted(Path(folder).glob("noise_spectrum.txt"))
+    if not files:
+        raise PlotError(f"no noise_spectrum.txt in {folder}")
+    figure, axis = plt.subplots(figsize=SIZE)
+
+    # Convert powers to densities, since the bench sets sqrnoise
+    for path in files:
+        table = read_wrdata(path)
+        frequency = column(table, "frequency", path)
+        power = column(table, "inoise_spectrum", path)
+        if any(value < 0 for value in power):
+            raise PlotError(f"{path}: negative noise power")
+        axis.loglog(frequency, [math.sqrt(value) * 1e9 for value in power], linewidth=0.9,
+                    label="code 100000, 1.2 V in")
+
+    axis.axvline(100e3, color="black", linewidth=0.5)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("input-referred noise (nV/rtHz)")
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=7)
+    axis.set_title(f"Input-referred noise (.noise estimate), noise bench at tt, run of {run_date(files[0])}",
+                   fontsize=9)
+    figure.tight_layout()
+    save(figure, out)
+
+
+def plot_noise_corners(folder, out):
+    corners = ["tt", "ss_cold", "ss_hot", "ff_hot"]
+    figure, axis = plt.subplots(figsize=SIZE)
+    dates = set()
+
+    # Draw each code and input point of each corner
+    for index, corner in enumerate(corners):
+        path = Path(folder) / corner / "post.log"
+        figures = read_figures(path)
+        points = {name: value for name, value in figures.items() if re.fullmatch(r"vn_nv_c\d+_\w+", name)}
+        if not points:
+            raise PlotError(f"{path} has no vn_nv_c* figures")
+        dates.add(run_date(path))
+        offsets = [index + (spot - (len(points) - 1) / 2) * 0.07 for spot in range(len(points))]
+        axis.plot(offsets, list(points.values()), "o", markersize=3, color="tab:blue")
+
+    axis.axhline(35, color="tab:red", linewidth=0.8, label="limit 35 nV/rtHz")
+    axis.axhline(25, color="tab:orange", linewidth=0.8, linestyle="--", label="stretch 25 nV/rtHz")
+    axis.set_xticks(range(len(corners)), corners)
+    axis.set_ylim(0, 40)
+    axis.set_ylabel("noise at 100 kHz (nV/rtHz)")
+    axis.grid(True, axis="y", linewidth=0.3)
+    axis.legend(fontsize=7, loc="lower right")
+    axis.set_title(f"Noise at 100 kHz (.noise estimate), codes and inputs, noise bench, run of {max(dates)}",
+                   fontsize=9)
+    figure.tight_layout()
+    save(figure, out)
+
+
+def plot_trim(folder, out):
+    groups = {}
+
+    # Collect the signed offsets of each sample
+    for path in sorted(Path(folder).glob("*_sample_*/post.log")):
+        match = re.fullmatch(r"(\w+?)_temp_27_vdd_([\d.]+)_sample_(\d+)", path.parent.name)
+        if not match:
+            raise PlotError(f"unexpected trim run folder {path.parent.name}")
+        figures = read_figures(path)
+        for name in ("offset_untrimmed_mv", "offset_trimmed_signed_mv"):
+            if name not in figures:
+                raise PlotError(f"{path} has no {name}")
+        key = f"{match[1]} {match[2]} V"
+        groups.setdefault(key, []).append(
+            (int(match[3]), figures["offset_untrimmed_mv"], figures["offset_trimmed_signed_mv"]))
+    if not groups:
+        raise PlotError(f"no trim samples under {folder}")
+
+    figure, (before, after) = plt.subplots(1, 2, sharex=True, figsize=SIZE)
+    for key, samples in groups.items():
+        samples.sort()
+        numbers = [sample[0] for sample in samples]
+        before.plot(numbers, [sample[1] for sample in samples], "o", markersize=3, label=key)
+        after.plot(numbers, [sample[2] for sample in samples], "o", markersize=3, label=key)
+
+    after.axhline(1.0, color="tab:red", linewidth=0.8)
+    after.axhline(-1.0, color="tab:red", linewidth=0.8)
+    after.set_ylim(-1.2, 1.2)
+    before.set_title("untrimmed (code 100000)", fontsize=8)
+    after.set_title("trimmed, limit 1 mV", fontsize=8)
+    before.set_ylabel("offset (mV)")
+    for axis in (before, after):
+        axis.set_xlabel("mismatch sample")
+        axis.grid(True, linewidth=0.3)
+    before.legend(fontsize=6, loc="best")
+    first = next(iter(Path(folder).glob("*_sample_*/post.log")))
+    figure.suptitle(f"Offsets at 27 C, trim bench, {sum(map(len, groups.values()))} runs, "
+                    f"run of {run_date(first)}", fontsize=9)
+    figure.tight_layout()
+    save(figure, out)
+
+
+def plot_step(curves, title, out):
+    """Pad voltage against time for one or more wrdata files of the same step."""
+    figure, axis = plt.subplots(figsize=SIZE)
+    for index, (label, path) in enumerate(curves):
+        table = read_wrdata(path)
+        time = [value * 1e6 for value in column(table, "time", path)]
+        if index == 0:
+            axis.plot(time, column(table, "v(src)", path), color="0.6", linewidth=0.8, label="source")
+        axis.plot(time, column(table, "v(pad)", path), linewidth=1.1, label=label)
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("voltage (V)")
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=7, loc="center right")
+    axis.set_title(f"{title}, run of {run_date(curves[0][1])}", fontsize=9)
+    figure.tight_layout()
+    save(figure, out)
+
+
+def plot_settle(folder, out):
+    plot_step([("pad, transistors", Path(folder) / "settle.txt")],
+              "0.5 to 1.5 V step into the pad load, settle bench at tt", out)
+
+
+def plot_model(pattern, out):
+    folders = [Path(name) for name in sorted(glob.glob(pattern))]
+    if not folders:
+        raise PlotError(f"no model run at {pattern}; the model bench is not built yet")
+    folder = max(folders, key=lambda path: path.stat().st_mtime)
+    plot_step([("pad, transistors", folder / "settle_transistor.txt"), ("pad, model", folder / "settle_model.txt")],
+              f"Step of the model against the transistors, model bench at {folder.name}", out)
+
+
+def main(argv=None):
+    plots = {
+        "loop": lambda args: plot_loop(args.loop, args.out / "loop_gain.png"),
+        "noise": lambda args: plot_noise(args.noise, args.out / "noise_spectrum.png"),
+        "noise_corners": lambda args: plot_noise_corners(args.signoff / "noise", args.out / "noise_corners.png"),
+        "trim": lambda args: plot_trim(args.signoff / "trim", args.out / "trim_offsets.png"),
+        "settle": lambda args: plot_settle(args.signoff / "settle" / "tt", args.out / "settle_step.png"),
+        "model": lambda args: plot_model(args.model, args.out / "model_step.png"),
+    }
+    parser = argparse.ArgumentParser(description="Make the datasheet's plots from the runs in build/.")
+    parser.add_argument("plots", nargs="*", choices=[[]] + list(plots), default=[])
+    parser.add_argument("--out", type=Path, default=OUT)
+    parser.add_argument("--loop", type=Path, default=LOOP, help="run folder of the loop bench at tt")
+    parser.add_argument("--noise", type=Path, default=NOISE, help="run folder of the noise bench at tt")
+    parser.add_argument("--signoff", type=Path, default=SIGNOFF, help="spec folder of a signoff run")
+    parser.add_argument("--model", default=MODEL_RUNS, help="pattern of the model bench's tt run folders")
+    args = parser.parse_args(argv)
+
+    failed = []
+    for name in args.plots or list(plots):
+        print(f"plot {name}")
+        try:
+            plots[name](args)
+        except (PlotError, OSError) as error:
+            print(f"plot {name} not made: {error}", file=sys.stderr)
+            failed.append(name)
+    if failed:
+        print(f"{len(failed)} plots not made: {', '.join(failed)}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
