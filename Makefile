@@ -3,7 +3,7 @@
 PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 CONFIG := signoff/pumob.toml
-BENCHES := gain loop noise dac trim settle supply function startup drift
+BENCHES := gain loop noise dac trim settle supply function startup drift model sar sar_reset flow
 CORNERS := tt ss_cold ss_hot ff_hot
 BENCH ?= function
 CORNER ?= tt
@@ -12,7 +12,7 @@ RTL_VVP := build/rtl/pumob_ctrl.vvp
 TESTER_VVP := build/benches/pumob_ctrl_tester.vvp
 LOGIC := rtl/pumob_ctrl.sv benches/tester.sv
 
-.PHONY: all setup rtl layout layout-png flow demo sim signoff crossings test cpu clean
+.PHONY: all setup rtl layout layout-png flow plots datasheet demo sim signoff crossings test cpu clean
 
 all: rtl
 
@@ -49,6 +49,15 @@ layout-png: $(CORE_GDS)
 # trim logic through the OpenROAD flow
 flow:
 	$(PYTHON) -m pumob_meas.flow
+
+# datasheet plots and tables from the last signoff run in build/
+RUN ?= signoff run of signoff/pumob.toml in build/signoff
+
+plots:
+	$(PYTHON) tools/plots.py
+
+datasheet:
+	$(PYTHON) tools/datasheet_table.py --run "$(RUN)"
 
 # main job: the whole circuit at the typical corner
 demo: setup rtl layout

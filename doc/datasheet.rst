@@ -297,24 +297,21 @@ Plots
 .. figure:: plots/loop_gain.png
 
    Loop gain and phase of the follower with the pad load, at codes 000000, 100000 and 111111 and
-   inputs of 0.5, 1.2 and 1.8 V. signoff sim of the loop bench at tt on the extracted core,
-   2026-12-25, whose unity-gain frequency and phase margin equal those of the sign-off run.
+   inputs of 0.5, 1.2 and 1.8 V. Loop bench at tt, RUN_LABEL.
 
-.. figure:: plots/noise_corners.png
+.. figure:: plots/noise_spectrum.png
 
-   Input-referred noise at 100 kHz (.noise estimate) at each code and input of the noise bench, at
-   every corner. Sign-off run of 2026-12-25.
+   Input-referred noise of the follower (.noise estimate) from 1 kHz to 10 MHz at code 100000 and
+   1.2 V in. Noise bench at tt, RUN_LABEL.
 
 .. figure:: plots/trim_offsets.png
 
    Untrimmed offset at code 100000 and signed offset after the search, for each of the 20 mismatch
-   samples at tt, ss_hot and ff_hot, each at 3.0 and 3.6 V and 27 C. Trim bench of the sign-off run
-   of 2026-12-25.
+   samples at tt, ss_hot and ff_hot, each at 3.0 and 3.6 V and 27 C. Trim bench, RUN_LABEL.
 
-.. figure:: plots/settle_step.png
+.. figure:: pumob_core_layout.png
 
-   Pad voltage for a 0.5 to 1.5 V step and back, through the 1 kohm source, at code 100000. Settle
-   bench of the sign-off run of 2026-12-25, at tt.
+   The drawn core (pumob_core), from the GDS that ``make layout`` builds.
 
 OTA design
 ----------
@@ -391,74 +388,80 @@ and the pad load. The sizes below are those of the netlist, at tt.
 Model agreement
 ---------------
 
-**Not built yet.** The real-number SystemVerilog model of the buffer and its trim loop takes its
-parameters from the corner benches of the same run. Its 0.1 % settling time for the step of the
-settle bench must agree with the transistors' within the limit of the model_settling row, at every
-corner. The model bench will leave the transistor and model steps in its run folders, and tools/plots.py
-draws them into one plot. Until that bench runs, the table below has no figures.
+The real-number SystemVerilog model (model/pumob.sv) describes the follower as a transconductor with
+its measured small-signal transconductance, output resistance and output capacitance, limited by
+tanh to its measured source and sink currents. Part of its current (A_FAST) reaches the output at
+once and the rest through the mirror doublet (TAU_D), and all of it passes the non-dominant pole
+(TAU2). The output drives sw_pad and the pad load. The offset at code 100000, the average DAC step,
+the half-step cell, the Schmitt trips and vcm complete the trim loop.
 
-.. list-table::
-   :header-rows: 1
+The model bench takes every parameter from block runs at the same corner, on the extracted core. The
+follower is closed at DC for the offsets, the OTA's output is held for the transconductance and the
+output admittance, sw_pad carries 100 uA, and the Schmitt inverter's input is swept both ways. The
+transconductance is fitted from 1 kHz to three times the loop's crossover. The bench then runs the
+settle bench's step on the transistors and on the model, and compares the worse of the rising and
+falling 0.1 % settling times.
 
-   * - Corner
-     - Settling, transistors
-     - Settling, model
-     - Difference
-     - Run
-   * - tt
-     - not built yet
-     - not built yet
-     - not built yet
-     - not built yet
-   * - ss_cold
-     - not built yet
-     - not built yet
-     - not built yet
-     - not built yet
-   * - ss_hot
-     - not built yet
-     - not built yet
-     - not built yet
-     - not built yet
-   * - ff_hot
-     - not built yet
-     - not built yet
-     - not built yet
-     - not built yet
+.. include:: datasheet_model.rst
+
+.. figure:: plots/model_step.png
+
+   Pad voltage for the settle bench's rising step on the transistors and on the model. Model bench at
+   tt, RUN_LABEL.
 
 Control logic verification
 --------------------------
 
-**Not built yet.** The search logic has a self-checking SystemVerilog bench around the buffer model,
-which covers every abort point of the search and both ends of the trim range, and a reset test in
-Icarus that fails on any unknown output. It also goes through the sg13g2_stdcell OpenROAD flow, which
-must route it with no violation and leave no negative slack at the slow and fast corners with a 5 %
-derate. None of these has run yet, so the table below has no figures.
+The search logic (rtl/pumob_ctrl.sv) is checked in Icarus by a self-checking testbench around the
+buffer model, and by a reset test. The testbench drives the tester's sequence at 20 kHz with trim_mode
+raised half a period before the first rising edge, and computes each expected code from its offset
+with the rounding rule of the half-step cell. Every offset is kept at least 0.05 step from a decision
+threshold, where the Schmitt inverter's hysteresis would make the decision depend on the trial before.
+The model's parameters in this testbench are its own stimulus, rounded from the model bench at tt.
 
 .. list-table::
    :header-rows: 1
+   :widths: 28 72
 
-   * - Row
-     - What it holds
-     - Result
-     - Run
-   * - sar_bench
-     - Failed checks of the self-checking bench, every abort point and range edge
-     - not built yet
-     - not built yet
-   * - sar_reset
-     - Outputs unknown after reset in Icarus
-     - not built yet
-     - not built yet
-   * - flow_slack_slow
-     - Worst slack at the slow corner with derate
-     - not built yet
-     - not built yet
-   * - flow_slack_fast
-     - Worst slack at the fast corner with derate
-     - not built yet
-     - not built yet
-   * - flow_violations
-     - Routing and DRC violations
-     - not built yet
-     - not built yet
+   * - Case
+     - What is checked
+   * - Disabled
+     - dac 000000, ch_en, trim and enable low, trim_result 100000, and clock edges change nothing
+   * - Normal mode decode
+     - ch_en is the one-hot of sel, trim low, enable high, and dac equals trim_code
+   * - Every code
+     - 64 full searches, each 0.3 step off a code's centre on alternating sides: the trial on dac
+       around every edge, trim_result unchanged until the sixth edge and then the expected code, and
+       normal mode after the release
+   * - Rounding
+     - offsets of plus and minus 0.1, 0.3, 0.6 and 0.9 step around mid-scale give 100000, 011111 or
+       100001 as the rule says
+   * - Range edges
+     - offsets at the DAC's reach each way give 000000 and 111111, and offsets beyond it (up to 45
+       steps) saturate there
+   * - Edges after the sixth
+     - four more edges with trim_mode high and cmp moved change neither dac nor trim_result
+   * - trim_mode low before edge 1 to 6
+     - trim_result keeps the last complete result, dac returns to trim_code, and the next search
+       starts at 100000
+   * - en low before edge 1 to 6
+     - every output goes low and trim_result to 100000 at once, and stays so while the clock runs
+   * - Stopped clock
+     - with the clock stopped low after edge 3 or high after edge 5, dac holds the partial code and
+       trim_result is not written. With trim_mode still high the search resumes when the clock
+       restarts and writes its code on the sixth edge
+   * - Stopped clock, then trim_mode low
+     - trim_result keeps the previous result, also after the clock restarts
+   * - Incomplete search
+     - a search cut after five edges leaves the earlier result in trim_result
+
+The reset test starts with every input of pumob_ctrl unknown, the clock included, then takes en low
+with the other inputs still unknown, and counts the output bits that stay unknown.
+
+The logic also goes through the kit's stock OpenROAD flow on sg13g2_stdcell (flow/, ``make flow``),
+with a 50 us clock, the tester's inputs half a period before the rising edge, and a 5 % derate. It is
+timed after routing with one corner's Liberty at a time (slow 1.08 V and 125 C, fast 1.32 V and
+-40 C). The worst slack is a hold check on the shift from trial[4] to trial[3]. Setup slack is about
+12.5 us at both corners.
+
+.. include:: datasheet_logic.rst

@@ -105,3 +105,38 @@ DAC fault missed on the extracted core
    bench simulated the extracted core, the drawn source was still there and the dac_half_step row
    passed with the fault in place. The fault now removes the source in both views, where the drawn
    finger becomes a dummy, and the layout is rebuilt before the row runs.
+
+Model bench took three minutes a corner
+   The first model bench ran the Schmitt inverter's input sweep in the same deck as the block runs,
+   so the 40 us transient also carried both extracted cores. The sweep now runs in a deck of its own,
+   and the block runs take about 30 s at tt.
+
+Transconductance fit found a doublet that was not there
+   With a doublet allowed anywhere up to 100 MHz, a gm(f) with one pole and no doublet was fitted
+   with 22 % of the current behind a doublet near the top of the band, where it stood in for the
+   pole. The doublet is now kept a decade below the top of the fitted band, and the test case with no
+   doublet finds the whole current fast.
+
+Model accepted a missing Schmitt trip
+   The model's parameter check compared VTRIP_UP with VTRIP_DN only, so a testbench that left out
+   VTRIP_DN ran with a falling trip at 0 V, where cmp never falls, and reported 1,098 failures in
+   place of the check. The check now also refuses a zero VTRIP_DN, VOUT0 or VCM.
+
+Trim run over its CPU budget
+   One trim run on the extracted core takes about 110 CPU seconds against the 75 s that the plan gives
+   it. Three changes were tried, each on the run at tt, 3.0 V and 27 C:
+
+   1. The pad wait after trim mode went from 1.1 us to about 100 ns (see above), from 159 to 113 s.
+   2. The bench sets XSPICE's trtol to 3, where d_cosim otherwise lowers it to 1 for the whole circuit,
+      which saves about 30 %. A trtol of 7 stopped the run with a too-small time step.
+   3. The step guard put its breakpoints only before the tester's 22 edges, in place of every 5 us.
+      The run took 6,711 time points in place of 7,550 and 104.1 s in place of 108.8 s (both run by
+      hand side by side on 2026-12-25), with the same figures. It was not kept, because the gain is
+      4 % and the guard at every 5 us is the form that has run clean at every corner and sample.
+
+   The remaining time is spent at the mode changes. Of the 7,550 points, about 1,000 fall in the first
+   0.1 us after en rises, 1,200 in the first 0.5 us of trim mode, 1,400 in the 0.1 us after trim mode
+   ends, where the unloaded follower rings until sw_pad closes, and 270 to 570 at each clock edge.
+   There, Gear with a relative tolerance of 1e-4 takes picosecond steps on the level shifters and the
+   switch drivers, and every step solves the 282 devices of the extraction. The row stays open in the
+   pending list.

@@ -143,35 +143,6 @@ def plot_noise(folder, out):
     save(figure, out)
 
 
-def plot_noise_corners(folder, out):
-    corners = ["tt", "ss_cold", "ss_hot", "ff_hot"]
-    figure, axis = plt.subplots(figsize=SIZE)
-    dates = set()
-
-    # Draw each code and input point of each corner
-    for index, corner in enumerate(corners):
-        path = Path(folder) / corner / "post.log"
-        figures = read_figures(path)
-        points = {name: value for name, value in figures.items() if re.fullmatch(r"vn_nv_c\d+_\w+", name)}
-        if not points:
-            raise PlotError(f"{path} has no vn_nv_c* figures")
-        dates.add(run_date(path))
-        offsets = [index + (spot - (len(points) - 1) / 2) * 0.07 for spot in range(len(points))]
-        axis.plot(offsets, list(points.values()), "o", markersize=3, color="tab:blue")
-
-    axis.axhline(35, color="tab:red", linewidth=0.8, label="limit 35 nV/rtHz")
-    axis.axhline(25, color="tab:orange", linewidth=0.8, linestyle="--", label="stretch 25 nV/rtHz")
-    axis.set_xticks(range(len(corners)), corners)
-    axis.set_ylim(0, 40)
-    axis.set_ylabel("noise at 100 kHz (nV/rtHz)")
-    axis.grid(True, axis="y", linewidth=0.3)
-    axis.legend(fontsize=7, loc="lower right")
-    axis.set_title(f"Noise at 100 kHz (.noise estimate), codes and inputs, noise bench, run of {max(dates)}",
-                   fontsize=9)
-    figure.tight_layout()
-    save(figure, out)
-
-
 def plot_trim(folder, out):
     groups = {}
 
@@ -214,7 +185,7 @@ def plot_trim(folder, out):
     save(figure, out)
 
 
-def plot_step(curves, title, out):
+def plot_step(curves, title, out, window=None):
     """Pad voltage against time for one or more wrdata files of the same step."""
     figure, axis = plt.subplots(figsize=SIZE)
     for index, (label, path) in enumerate(curves):
@@ -223,6 +194,8 @@ def plot_step(curves, title, out):
         if index == 0:
             axis.plot(time, column(table, "v(src)", path), color="0.6", linewidth=0.8, label="source")
         axis.plot(time, column(table, "v(pad)", path), linewidth=1.1, label=label)
+    if window:
+        axis.set_xlim(*window)
     axis.set_xlabel("time (us)")
     axis.set_ylabel("voltage (V)")
     axis.grid(True, linewidth=0.3)
@@ -232,27 +205,20 @@ def plot_step(curves, title, out):
     save(figure, out)
 
 
-def plot_settle(folder, out):
-    plot_step([("pad, transistors", Path(folder) / "settle.txt")],
-              "0.5 to 1.5 V step into the pad load, settle bench at tt", out)
-
-
 def plot_model(pattern, out):
     folders = [Path(name) for name in sorted(glob.glob(pattern))]
     if not folders:
         raise PlotError(f"no model run at {pattern}; the model bench is not built yet")
     folder = max(folders, key=lambda path: path.stat().st_mtime)
     plot_step([("pad, transistors", folder / "settle_transistor.txt"), ("pad, model", folder / "settle_model.txt")],
-              f"Step of the model against the transistors, model bench at {folder.name}", out)
+              f"Rising step, model against transistors, model bench at {folder.name}", out, window=(0.9, 1.8))
 
 
 def main(argv=None):
     plots = {
         "loop": lambda args: plot_loop(args.loop, args.out / "loop_gain.png"),
         "noise": lambda args: plot_noise(args.noise, args.out / "noise_spectrum.png"),
-        "noise_corners": lambda args: plot_noise_corners(args.signoff / "noise", args.out / "noise_corners.png"),
         "trim": lambda args: plot_trim(args.signoff / "trim", args.out / "trim_offsets.png"),
-        "settle": lambda args: plot_settle(args.signoff / "settle" / "tt", args.out / "settle_step.png"),
         "model": lambda args: plot_model(args.model, args.out / "model_step.png"),
     }
     parser = argparse.ArgumentParser(description="Make the datasheet's plots from the runs in build/.")

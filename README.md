@@ -37,6 +37,7 @@ the OTA's offset is nulled. The analog side runs from 3.0 to 3.6 V and the logic
 | pumob_core | spice/pumob_core.spice, layout/pumob_core.tcl | OTA with its trim DAC, the drawn block |
 | pumob_analog | spice/pumob_analog.spice | Analog top level |
 | pumob_ctrl | rtl/pumob_ctrl.sv | Mode decode, SAR search and code mux in SystemVerilog |
+| pumob_model | model/pumob.sv | Real-number model of the follower, its offset and trim DAC, the switches and the Schmitt inverter |
 
 ## Ports
 
@@ -74,6 +75,25 @@ core_dc_gain on the extraction). doc/pumob_core_layout.png shows it and is writt
 tools/layout_png.py (`make layout-png`).
 
 ![pumob_core layout](doc/pumob_core_layout.png)
+
+## Model and logic
+
+The real-number model (model/pumob.sv) describes the follower by its transconductance, output
+resistance and capacitance, slew currents, mirror doublet and second pole into sw_pad and the pad load,
+with the offset, the DAC step and half-step, the Schmitt trips and the mode switches. The model bench
+(`python3 -m pumob_meas.model`, bench `model`) takes every parameter from block runs at its corner
+(benches/model.spice and benches/model_schmitt.spice), runs the model's step in Icarus
+(benches/model_settle_tb.sv) and the settle bench's step on the transistors, and prints the difference of
+the two 0.1 % settling times.
+
+The search logic has a self-checking testbench around the model (benches/sar_tb.sv, bench `sar`) and a
+reset test (benches/sar_reset_tb.sv, bench `sar_reset`), both in Icarus. The datasheet lists their
+cases. flow/ takes rtl/pumob_ctrl.sv through the kit's stock OpenROAD flow on sg13g2_stdcell with the
+slow and fast corners and a 5 % derate (`make flow`, bench `flow`). Its GDS and database stay in
+build/flow.
+
+doc/datasheet.rst is the user guide: pins, modes, the trim procedure, the electrical characteristics
+over corners and mismatch, and the reasons for the OTA's sizes.
 
 ## Results
 
@@ -136,8 +156,9 @@ transistors and bcs passives at 3.0 V and 105 C, where the NMOS cascode keeps 0.
 
 ## Running it
 
-You need the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, Icarus Verilog, Magic, Python 3 and the sign-off tool
-`signoff`, which judges every figure against the specification. Only a run whose last line is
+You need the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, Icarus Verilog, Magic, KLayout, OpenROAD with
+Yosys and OpenROAD-flow-scripts under `FLOW_HOME`, Python 3 with the packages in requirements.txt, and the
+sign-off tool `signoff`, which judges every figure against the specification. Only a run whose last line is
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list in
 `signoff/pending`.
 
@@ -154,7 +175,10 @@ Other targets:
 
 | Command | What it does |
 |---|---|
-| `make sim BENCH=loop CORNER=ss_hot` | one bench at one corner (benches: gain loop noise dac trim settle supply function startup drift; corners: tt ss_cold ss_hot ff_hot) |
+| `make sim BENCH=loop CORNER=ss_hot` | one bench at one corner (benches: gain loop noise dac trim settle supply function startup drift model sar sar_reset flow; corners: tt ss_cold ss_hot ff_hot) |
+| `make flow` | the control logic through the OpenROAD flow, with its slack at both corners and its violations |
+| `make plots` | the datasheet's plots in doc/plots from the runs of the last `signoff run` in build/signoff |
+| `make datasheet RUN="label"` | the datasheet's generated tables from the same run, labelled with RUN |
 | `make layout` | the drawn core's GDS, build/layout/pumob_core.gds, from layout/pumob_core.tcl in Magic |
 | `make layout-png` | doc/pumob_core_layout.png from that GDS, by tools/layout_png.py in KLayout |
 | `make signoff` | `signoff run` on every configuration in signoff/ |
