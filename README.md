@@ -97,14 +97,15 @@ over corners and mismatch, and the reasons for the OTA's sizes.
 
 ## Results
 
-The figures come from the CI run of 2026-12-25 on a clean clone (`.ci/run`), whose `signoff run`
-simulated the extraction of the drawn core (pumob_core, capacitance only) and every other block from its
-SPICE schematic. Its verdicts were SIGNOFF OPEN on signoff/pumob.toml, where the spec check left open
-only the rows listed in `signoff/pending` and the planted DAC fault was caught, and SIGNOFF PASS on
-signoff/pumob_core.toml. The typical column is the
-bench's tt run, and the worst column is the worst of its corners (tt, ss_cold, ss_hot and ff_hot, or for
-the trim rows tt, ss_hot and ff_hot each at 3.0 and 3.6 V and 27 C). The margin is the distance from the
-worst figure to the limit.
+The figures come from the CI run of 2026-12-25 on a clean clone of commit bff8272 (`.ci/run`), whose
+`signoff run` simulated the extraction of the drawn core (pumob_core, capacitance only) and every other
+block from its SPICE schematic. Its verdicts were SIGNOFF PASS on signoff/pumob.toml, with all 22 rows
+met and the three planted faults caught (half-step cell, bias diode, late trim result), and SIGNOFF PASS
+on signoff/pumob_core.toml with its layout fault caught. The typical column is the bench's tt run, and
+the worst column is the worst of its corners (tt, ss_cold, ss_hot and ff_hot, or for the trim rows tt,
+ss_hot and ff_hot each at 3.0 and 3.6 V and 27 C). The margin is the distance from the worst figure to
+the limit. The model and logic rows come from the real-number model and from Icarus and OpenROAD, not
+from a transistor netlist.
 
 | Row | Limit | Typical (tt) | Worst, where | Margin | Bench |
 |---|---|---|---|---|---|
@@ -122,8 +123,17 @@ worst figure to the limit.
 | function_typical and function_corners | at most 2.5 mV | 0.32 mV (channels 0.22, 0.26, 0.30, 0.32 mV) | 0.43 mV, ss_hot | 2.07 mV | function |
 | pad_released (project row) | at most 1 uA | 4.5 pA | 147 pA, ff_hot | 1 uA | function |
 | startup | at most 50 us | 1.17 us | 2.43 us, ss_cold | 47.6 us | startup |
+| model_settling, model against transistors (model bench) | at most 15 % | 5.9 % (0.428 us transistors, 0.403 us model) | 6.1 %, ss_cold (0.508 and 0.477 us) | 8.9 % | model |
+| sar_bench and sar_checks (project row) | 0 failures, at least 4900 checks | 0 failures in 4958 checks | no corner | 58 checks above the floor | sar |
+| sar_reset | 0 unknown outputs | 0 | no corner | none below the limit | sar_reset |
+| flow_slack_slow and flow_slack_fast, 5 % derate | at least 0 ns | 0.318 ns slow, 0.133 ns fast (hold; setup about 12.5 us) | 0.133 ns, fast | 0.133 ns | flow |
+| flow_violations | 0 | 0 (121 cells) | no corner | none below the limit | flow |
 | offset_drift (stretch), 10 samples | at most 5 uV/C | 3.78 uV/C worst sample | 3.78 uV/C, tt sample 8 | 1.2 uV/C | drift |
 | noise (stretch) | at most 25 nV/rtHz | 21.7 nV/rtHz | 27.8 nV/rtHz, missed at ss_hot and ff_hot | -2.8 nV/rtHz | noise |
+
+The model bench printed both 0.1 % settling times at every corner (transistors, then model): tt 0.428
+and 0.403 us, ss_cold 0.508 and 0.477 us, ss_hot 0.453 and 0.438 us, ff_hot 0.372 and 0.353 us. The
+datasheet lists the model's parameters and the testbench's cases.
 
 The trimmed offsets spread about zero. Over the 20 samples the signed trimmed offset lies between
 -0.36 and +0.36 mV at each of the six combinations (tt -0.30 to +0.36 mV at 3.0 V), and the search
