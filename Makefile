@@ -54,7 +54,7 @@ flow:
 RUN ?= signoff run of signoff/pumob.toml in build/signoff
 
 plots:
-	$(PYTHON) tools/plots.py
+	$(PYTHON) -m tools.plots
 
 datasheet:
 	$(PYTHON) tools/datasheet_table.py --run "$(RUN)"

@@ -1,11 +1,9 @@
 """Offset drift after a trim at 27 C, as a command bench."""
 
 import os
-import subprocess
-import sys
 from pathlib import Path
 
-from .logs import MeasureError, values
+from .logs import MeasureError, command, ngspice, values
 
 BENCH = "benches/drift.spice"
 REFERENCE_C = 27.0
@@ -23,18 +21,7 @@ def drift(temperatures, offsets_mv):
 
 def run():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    deck = folder / "drift.sp"
-    deck.write_text("* PUMOB drift run\n"
-                    f".include {os.environ['SIGNOFF_HEADER']}\n"
-                    f".include {os.environ['SIGNOFF_NETLIST']}\n"
-                    f".include {Path(BENCH).resolve()}\n.end\n")
-    print(f"running {deck}", file=sys.stderr)
-    # Line buffering keeps ngspice's own messages out of the middle of a printed number.
-    done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
-    (folder / "drift.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise MeasureError(f"ngspice exited with {done.returncode}; see {folder / 'drift.log'}")
-    return done.stdout
+    return ngspice(folder, "drift", [f".include {Path(BENCH).resolve()}"])
 
 
 def measure(text):
@@ -49,13 +36,7 @@ def measure(text):
 
 
 def main():
-    try:
-        figures = measure(run())
-    except (MeasureError, KeyError) as error:
-        print(f"drift failed: {error}", file=sys.stderr)
-        sys.exit(1)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    command(lambda: measure(run()), "drift")
 
 
 if __name__ == "__main__":

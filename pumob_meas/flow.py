@@ -8,7 +8,7 @@ import sys
 import time
 from pathlib import Path
 
-from .logs import NUMBER, MeasureError
+from .logs import NUMBER, MeasureError, command
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "flow" / "pumob_ctrl.mk"
@@ -225,13 +225,7 @@ def measure():
 
 
 def main():
-    try:
-        figures = measure()
-    except (MeasureError, OSError) as error:
-        print(f"flow failed: {error}", file=sys.stderr)
-        sys.exit(1)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    command(measure, "flow")
 
 
 if __name__ == "__main__":

@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -60,6 +61,38 @@ def main(measure):
         print(f"{name} = {value:.6g}")
 
 
+def command(run, name):
+    """Print a command bench's figures, or fail with its reason."""
+    try:
+        figures = run()
+    except (MeasureError, KeyError, OSError) as error:
+        print(f"{name} failed: {error}", file=sys.stderr)
+        sys.exit(1)
+    for figure, value in figures.items():
+        print(f"{figure} = {value:.6g}")
+
+
+def ngspice(folder, name, body, keep=()):
+    """Run a deck of the corner's header, its cells and a bench body in folder; return the log."""
+    deck = Path(folder, f"{name}.sp")
+    lines = [f"* PUMOB {name} run", f".include {os.environ['SIGNOFF_HEADER']}",
+             f".include {os.environ['SIGNOFF_NETLIST']}", *body, ".end", ""]
+    deck.write_text("\n".join(lines))
+    print(f"running {deck}", file=sys.stderr, flush=True)
+
+    # Line buffering keeps ngspice's own messages out of the middle of a printed number.
+    done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=folder,
+                          capture_output=True, text=True)
+    text = done.stdout + done.stderr
+    Path(folder, f"{name}.log").write_text(text)
+    if done.returncode != 0:
+        raise MeasureError(f"ngspice exited with {done.returncode}; see {Path(folder, name + '.log')}")
+    for file in keep:
+        if not Path(folder, file).is_file():
+            raise MeasureError(f"{deck.name} wrote no {file}")
+    return done.stdout
+
+
 def table(name):
     """Columns of a file that the deck wrote with wrdata, wr_singlescale and wr_vecnames set."""
     folder = os.environ.get("SIGNOFF_DIR", ".")
@@ -74,6 +107,8 @@ def read_table(text):
     if len(lines) < 3:
         raise MeasureError("the table has fewer than two rows")
     names = lines[0]
+    if any(re.fullmatch(NUMBER, name) for name in names):
+        raise MeasureError("the table has no vector names in its first line")
     columns = {name: [] for name in names}
     for number, words in enumerate(lines[1:], start=2):
         if len(words) != len(names):

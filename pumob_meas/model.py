@@ -1,6 +1,5 @@
 """Real-number model against the transistors, as a command bench."""
 
-import cmath
 import math
 import os
 import shutil
@@ -10,7 +9,7 @@ from pathlib import Path
 
 import numpy
 
-from .logs import MeasureError, once, read_table
+from .logs import MeasureError, command, ngspice, once, read_table
 from .settle import settling
 
 BLOCKS = "benches/model.spice"
@@ -134,25 +133,6 @@ def parameters(text, gm_table, yout_table, schmitt_table, vdd):
     return found
 
 
-def ngspice(folder, name, body, keep=()):
-    """Run one deck of the corner's header, its cells and a bench body; return the log."""
-    deck = folder / f"{name}.sp"
-    lines = [f"* PUMOB model run {name}", f".include {os.environ['SIGNOFF_HEADER']}",
-             f".include {os.environ['SIGNOFF_NETLIST']}", *body, ".end", ""]
-    deck.write_text("\n".join(lines))
-    log(f"running {deck.name}")
-    done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=folder,
-                          capture_output=True, text=True)
-    text = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(text)
-    if done.returncode != 0:
-        raise MeasureError(f"ngspice exited with {done.returncode} on {deck.name}")
-    for file in keep:
-        if not (folder / file).is_file():
-            raise MeasureError(f"{deck.name} wrote no {file}")
-    return text
-
-
 def settle_body():
     """The settle bench's deck without its title line and its own copies of the cells."""
     lines = Path(SETTLE).read_text().splitlines()[1:]
@@ -220,13 +200,7 @@ def run():
 
 
 def main():
-    try:
-        figures = run()
-    except (MeasureError, KeyError, OSError) as error:
-        print(f"model failed: {error}", file=sys.stderr)
-        sys.exit(1)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    command(run, "model")
 
 
 if __name__ == "__main__":

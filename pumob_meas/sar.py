@@ -5,7 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from .logs import MeasureError, once
+from .logs import MeasureError, command, once
 
 BENCHES = {
     "bench": ("sar_tb", ["benches/sar_tb.sv", "rtl/pumob_ctrl.sv", "model/pumob.sv"], ["failures", "checks"]),
@@ -67,13 +67,7 @@ def main():
         sys.exit(2)
     kind = sys.argv[1]
     folder = Path(os.environ.get("SIGNOFF_DIR") or "build/sar")
-    try:
-        figures = counts(simulate(kind, Path.cwd(), folder), BENCHES[kind][2])
-    except (MeasureError, OSError) as error:
-        print(f"sar {kind} failed: {error}", file=sys.stderr)
-        sys.exit(1)
-    for name, value in figures.items():
-        print(f"{name} = {value}")
+    command(lambda: counts(simulate(kind, Path.cwd(), folder), BENCHES[kind][2]), f"sar {kind}")
 
 
 if __name__ == "__main__":

@@ -163,6 +163,7 @@ LINEAR = {"GM": 1e-3, "ROUT": 1e12, "COUT": 1e-15, "A_FAST": 1.0, "TAU_D": 1e-9,
 
 def model_step(tmp_path, **changes):
     os.chdir(ROOT)
+    tmp_path.mkdir(parents=True, exist_ok=True)
     return settling(read_table(model.model_settle(tmp_path, {**LINEAR, **changes})))
 
 
@@ -182,3 +183,10 @@ def test_slew_limit_slows_only_its_own_edge(tmp_path):
     found = model_step(tmp_path, ISOURCE=20e-6)
     assert found["rise_us"] > 0.9
     assert found["fall_us"] < 0.3
+
+
+def test_model_with_a_fifth_of_the_slew_current_misses(tmp_path):
+    # The same step with 23 uA in place of 115 uA must be far outside the 15 % agreement.
+    transistor = model_step(tmp_path / "reference", ISOURCE=115e-6, ISINK=115e-6)
+    starved = model_step(tmp_path / "starved", ISOURCE=23e-6, ISINK=23e-6)
+    assert model.compare(transistor, starved)["settle_error_pct"] > 100

@@ -103,3 +103,17 @@ def test_search_bench_on_the_rtl(tmp_path):
     lines = done.stdout.split("\n")
     assert lines[0] == "failures = 0"
     assert lines[1].startswith("checks = ") and int(lines[1].split("=")[1]) > 1000
+
+
+def test_reset_bench_counts_a_planted_slip(tmp_path):
+    print("reset test on a copy of the RTL whose dac is not forced low while disabled")
+    copy = tmp_path / "project"
+    for folder in ("rtl", "benches"):
+        (copy / folder).mkdir(parents=True)
+    (copy / "rtl" / "pumob_ctrl.sv").write_text((ROOT / "rtl" / "pumob_ctrl.sv").read_text())
+    (copy / "benches" / "sar_reset_tb.sv").write_text((ROOT / "benches" / "sar_reset_tb.sv").read_text())
+    patched = subprocess.run(["patch", "-p1", "-i", str(CASES / "sar_reset_dac_unforced.patch")], cwd=copy,
+                             capture_output=True, text=True)
+    assert patched.returncode == 0, patched.stdout + patched.stderr
+    found = counts(simulate("reset", copy, tmp_path / "run"), ["unknown_outputs"])
+    assert found == {"unknown_outputs": 6}

@@ -10,6 +10,8 @@ from pathlib import Path
 
 import matplotlib
 
+from pumob_meas.logs import MeasureError, read_table
+
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
@@ -32,26 +34,11 @@ class PlotError(Exception):
 def read_wrdata(path):
     """Columns of a file that ngspice's wrdata wrote with wr_singlescale and wr_vecnames, by name."""
     try:
-        lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+        return read_table(Path(path).read_text(errors="replace"))
     except FileNotFoundError:
         raise PlotError(f"no data at {path}") from None
-    if len(lines) < 3:
-        raise PlotError(f"{path} holds fewer than two points")
-    names, columns = lines[0], [[] for _ in lines[0]]
-    if any(re.fullmatch(NUMBER, name) for name in names):
-        raise PlotError(f"{path} has no vector names in its first line")
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(names):
-            raise PlotError(f"{path}, line {number}: {len(fields)} columns under {len(names)} names")
-        for column, field in zip(columns, fields):
-            try:
-                value = float(field)
-            except ValueError:
-                raise PlotError(f"{path}, line {number}: {field!r} is not a number") from None
-            if not math.isfinite(value):
-                raise PlotError(f"{path}, line {number}: {field}")
-            column.append(value)
-    return dict(zip(names, columns))
+    except MeasureError as error:
+        raise PlotError(f"{path}: {error}") from None
 
 
 def read_figures(path):
