@@ -297,17 +297,17 @@ Plots
 .. figure:: plots/loop_gain.png
 
    Loop gain and phase of the follower with the pad load, at codes 000000, 100000 and 111111 and
-   inputs of 0.5, 1.2 and 1.8 V. Loop bench at tt, CI run on a clean clone of bff8272, 2026-12-25.
+   inputs of 0.5, 1.2 and 1.8 V. Loop bench at tt, CI run on a clean clone of 7801ca7, 2026-12-26.
 
 .. figure:: plots/noise_spectrum.png
 
    Input-referred noise of the follower (.noise estimate) from 1 kHz to 10 MHz at code 100000 and
-   1.2 V in. Noise bench at tt, CI run on a clean clone of bff8272, 2026-12-25.
+   1.2 V in. Noise bench at tt, CI run on a clean clone of 7801ca7, 2026-12-26.
 
 .. figure:: plots/trim_offsets.png
 
    Untrimmed offset at code 100000 and signed offset after the search, for each of the 20 mismatch
-   samples at tt, ss_hot and ff_hot, each at 3.0 and 3.6 V and 27 C. Trim bench, CI run on a clean clone of bff8272, 2026-12-25.
+   samples at tt, ss_hot and ff_hot, each at 3.0 and 3.6 V and 27 C. Trim bench, CI run on a clean clone of 7801ca7, 2026-12-26.
 
 .. figure:: pumob_core_layout.png
 
@@ -407,7 +407,7 @@ falling 0.1 % settling times.
 .. figure:: plots/model_step.png
 
    Pad voltage for the settle bench's rising step on the transistors and on the model. Model bench at
-   tt, CI run on a clean clone of bff8272, 2026-12-25.
+   tt, CI run on a clean clone of 7801ca7, 2026-12-26.
 
 Control logic verification
 --------------------------

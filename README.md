@@ -97,7 +97,7 @@ over corners and mismatch, and the reasons for the OTA's sizes.
 
 ## Results
 
-The figures come from the CI run of 2026-12-25 on a clean clone of commit bff8272 (`.ci/run`), whose
+The figures come from the CI run of 2026-12-26 on a clean clone of commit 7801ca7 (`.ci/run`), whose
 `signoff run` simulated the extraction of the drawn core (pumob_core, capacitance only) and every other
 block from its SPICE schematic. Its verdicts were SIGNOFF PASS on signoff/pumob.toml, with all 22 rows
 met and the three planted faults caught (half-step cell, bias diode, late trim result), and SIGNOFF PASS
