@@ -12,7 +12,7 @@ RTL_VVP := build/rtl/pumob_ctrl.vvp
 TESTER_VVP := build/benches/pumob_ctrl_tester.vvp
 LOGIC := rtl/pumob_ctrl.sv benches/tester.sv
 
-.PHONY: all setup rtl layout layout-png flow plots datasheet demo sim signoff crossings test cpu clean
+.PHONY: all setup rtl layout extracted layout-png flow plots datasheet demo sim signoff crossings test cpu clean
 
 all: rtl
 
@@ -42,6 +42,17 @@ $(CORE_GDS): layout/pumob_core.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pumob_core.tcl > build/layout/magic.log 2>&1 || { tail -n 20 build/layout/magic.log; exit 1; }
 	test -s $@
 
+# merged extraction of the drawn core
+# Magic's capacitance-only extraction, as signoff extract writes it with the schematic's net names,
+# with each device's fingers merged: the benches of signoff/pumob.toml simulate 44 devices, not 282.
+CORE_MERGED := build/extracted/pumob_core_merged.spice
+
+extracted: $(CORE_MERGED)
+
+$(CORE_MERGED): $(CORE_GDS) tools/merge_fingers.py
+	signoff extract signoff/pumob_core.toml pumob_core
+	$(PYTHON) tools/merge_fingers.py build/extracted/pumob_core.spice $@
+
 # picture of the drawn core for the documents
 layout-png: $(CORE_GDS)
 	$(PYTHON_EXE) tools/layout_png.py $(CORE_GDS) doc/pumob_core_layout.png
@@ -60,31 +71,31 @@ datasheet:
 	$(PYTHON) tools/datasheet_table.py --run "$(RUN)"
 
 # main job: the whole circuit at the typical corner
-demo: setup rtl layout
+demo: setup rtl layout extracted
 	$(MAKE) --no-print-directory sim BENCH=function CORNER=tt
 
 # one bench at one corner
-sim: rtl layout
+sim: rtl layout extracted
 	@case " $(BENCHES) " in *" $(BENCH) "*) ;; *) echo "unknown bench '$(BENCH)'; choose one of: $(BENCHES)" >&2; exit 2;; esac
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "unknown corner '$(CORNER)'; choose one of: $(CORNERS)" >&2; exit 2;; esac
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # every configuration in signoff/
-signoff: rtl layout
+signoff: rtl layout extracted
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; signoff run $$config || exit $$?; \
 	done
 
 # shortest bench of each block at the crossings, outside CI
-crossings: rtl layout
+crossings: rtl layout extracted
 	$(PYTHON) tools/crossings.py
 
 test:
 	$(PYTHON) -m pytest -v tests
 
 # CPU seconds of one trim run and one function run at tt
-cpu: rtl layout
+cpu: rtl layout extracted
 	@for bench in trim function; do \
 	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 > /dev/null 2>&1; \
 	  folder=$$(ls -d build/signoff/pumob.sim.$$bench/spec/$$bench/tt* | head -n 1); \

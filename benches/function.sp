@@ -50,6 +50,12 @@ rguard guard 0 1meg
 rpad pad padc 50
 cpad padc 0 20p
 
+* charge tolerance
+* The configuration's 1e-16 C makes ngspice take picosecond steps on femtofarad nodes at every
+* switching event. The run starts from zero supplies with the inputs and the pad at zero, and
+* passes its ramp at every corner with the default 1e-14 C.
+.options chgtol=1e-14
+
 * tester relay onto the pad
 * While the macro is disabled and in trim mode the tester drives the pad through 10 kohm from a level
 * away from the follower's outputs, to show that the pad is released.

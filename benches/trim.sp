@@ -41,6 +41,12 @@ rguard guard 0 1meg
 rpad pad padc 50
 cpad padc 0 20p
 
+* charge tolerance
+* The configuration's 1e-16 C is there for the supply ramps of other benches, which this run has
+* not. Here it only makes ngspice take picosecond steps on femtofarad nodes at every switching
+* event, and it doubles the CPU time of the run with the same figures to six digits.
+.options chgtol=1e-14
+
 .control
 set num_threads=1
 save v(vdd_logic) v(src) v(pad) v(xdut.vcm) v(tr5) v(tr4) v(tr3) v(tr2) v(tr1) v(tr0) v(ph3) v(ph2) v(ph1) v(ph0)
