@@ -6,23 +6,14 @@ module sar_tb;
     localparam int HALF_PERIOD = 25_000;
     localparam int PERIOD_LIMIT = 4_000;
 
-    // The bench's stimulus: the parameters that the model bench extracted at tt, rounded
-    localparam real GM = 0.98e-3;
-    localparam real ROUT = 13.5e6;
-    localparam real COUT = 0.095e-12;
-    localparam real A_FAST = 0.735;
-    localparam real TAU_D = 69e-9;
-    localparam real TAU2 = 4.0e-9;
-    localparam real ISOURCE = 115e-6;
-    localparam real ISINK = 114e-6;
-    localparam real VOUT0 = 1.2;
-    localparam real STEP = 0.737e-3;
-    localparam real HALF = -0.367e-3;
-    localparam real RPAD_SW = 50.0;
-    localparam real VTRIP_UP = 1.315;
-    localparam real VTRIP_DN = 1.161;
-    localparam real VCM = 1.2;
-    localparam real VDD = 3.3;
+    // model parameters from the sar command's block runs
+    `include "model_parameters.svh"
+
+    localparam real STEP = P_STEP;
+    localparam real HALF = P_HALF;
+    localparam real VTRIP_UP = P_VTRIP_UP;
+    localparam real VTRIP_DN = P_VTRIP_DN;
+    localparam real VDD = P_VDD;
 
     // Integrate at 10 ns, stable in the model's implicit solve and fast enough for a hundred
     // searches. The search checks that the output still reaches a rail within a period.
@@ -59,9 +50,9 @@ module sar_tb;
     );
 
     pumob_model #(
-        .GM(GM), .ROUT(ROUT), .COUT(COUT), .A_FAST(A_FAST), .TAU_D(TAU_D), .TAU2(TAU2),
-        .ISOURCE(ISOURCE), .ISINK(ISINK), .VOUT0(VOUT0), .VOS(0.0), .STEP(STEP), .HALF(HALF),
-        .RPAD_SW(RPAD_SW), .VTRIP_UP(VTRIP_UP), .VTRIP_DN(VTRIP_DN), .VCM(VCM), .VDD(VDD), .DT_NS(DT_NS)
+        .GM(P_GM), .ROUT(P_ROUT), .COUT(P_COUT), .A_FAST(P_A_FAST), .TAU_D(P_TAU_D), .TAU2(P_TAU2),
+        .ISOURCE(P_ISOURCE), .ISINK(P_ISINK), .VOUT0(P_VOUT0), .VOS(0.0), .STEP(STEP), .HALF(HALF),
+        .RPAD_SW(P_RPAD_SW), .VTRIP_UP(VTRIP_UP), .VTRIP_DN(VTRIP_DN), .VCM(P_VCM), .VDD(VDD), .DT_NS(DT_NS)
     ) model (
         .en, .trim, .ch_en, .dac, .in0, .in1, .in2, .in3, .out, .pad, .cmp
     );

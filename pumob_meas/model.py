@@ -9,16 +9,22 @@ from pathlib import Path
 
 import numpy
 
-from .logs import MeasureError, command, ngspice, once, read_table
+from .logs import MeasureError, command, ngspice, once, read_table, values
 from .settle import settling
 
 BLOCKS = "benches/model.spice"
 SCHMITT = "benches/model_schmitt.spice"
+SEARCH = "benches/model_trim.spice"
 SETTLE = "benches/settle.sp"
 MODEL = "model/pumob.sv"
+CONTROL = "rtl/pumob_ctrl.sv"
 TESTBENCH = "benches/model_settle_tb.sv"
+TRIM_TESTBENCH = "benches/model_trim_tb.sv"
+HEADER = "model_parameters.svh"
 
+RLOAD = 50.0
 CLOAD = 20e-12
+BITS = 6
 POINTS = ("model_out_mid", "model_level_v", "model_out_code0", "model_out_code63", "model_out_half",
           "model_vcm", "model_i_source", "model_i_sink", "model_sw_pad_drop", "model_i_pad")
 
@@ -139,26 +145,131 @@ def settle_body():
     return [line for line in lines if not line.lower().startswith(".include spice/")]
 
 
-def model_settle(folder, found):
-    """Compile the model with the parameters and run its step; return its table's text."""
-    header = folder / "model_parameters.svh"
+def block_parameters(folder, vdd):
+    """Run the block decks at the corner of $SIGNOFF_HEADER and return the model's parameters."""
+    text = ngspice(folder, "model_blocks", [f".include {Path(BLOCKS).resolve()}"],
+                   keep=("model_gm.txt", "model_yout.txt"))
+    ngspice(folder, "model_schmitt", [f".include {Path(SCHMITT).resolve()}"], keep=("model_schmitt.txt",))
+    return parameters(text, (folder / "model_gm.txt").read_text(), (folder / "model_yout.txt").read_text(),
+                      (folder / "model_schmitt.txt").read_text(), vdd)
+
+
+def write_header(folder, found):
+    """The parameters as SystemVerilog localparams P_NAME, in the folder that testbenches include from."""
+    header = Path(folder, HEADER)
     header.write_text("".join(f"localparam real P_{name} = {value:.9g};\n" for name, value in found.items()))
-    binary = folder / "model_settle.vvp"
-    log("compiling the model")
+    return header
+
+
+def icarus(folder, name, sources, finished):
+    """Compile sources with the parameter header's folder on the include path, run them, return stdout."""
+    binary = folder / f"{name}.vvp"
+    log(f"compiling {name}")
     done = subprocess.run(["iverilog", "-g2012", "-Wall", "-I", str(folder), "-o", str(binary),
-                           str(Path(MODEL).resolve()), str(Path(TESTBENCH).resolve())],
+                           *(str(Path(source).resolve()) for source in sources)],
                           capture_output=True, text=True)
     if done.returncode != 0:
         raise MeasureError(f"iverilog failed: {done.stderr.strip()}")
-    log("running the model's step")
-    done = subprocess.run(["vvp", "-n", str(binary)], cwd=folder, capture_output=True, text=True)
-    (folder / "model_settle.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or "model step done" not in done.stdout:
-        raise MeasureError("the model's step did not finish; see model_settle.log")
+    log(f"running {name}")
+    done = subprocess.run(["vvp", "-n", str(binary)], cwd=folder, stdin=subprocess.DEVNULL,
+                          capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or finished not in done.stdout:
+        raise MeasureError(f"{name} did not finish; see {name}.log")
+    return done.stdout
+
+
+def model_settle(folder, found):
+    """Compile the model with the parameters and run its step; return its table's text."""
+    write_header(folder, found)
+    icarus(folder, "model_settle", [MODEL, TESTBENCH], "model step done")
     table = folder / "settle_model.txt"
     if not table.is_file():
         raise MeasureError("the model wrote no settle_model.txt")
     return table.read_text()
+
+
+def search_code(text, prefix):
+    """Final code of a six-trial search printed under PREFIX_trial, _out_v, _cmp and _code.
+
+    Every trial must follow from the one before by the SAR rule: a high comparator clears the
+    trial bit, and the next lower bit is set.
+    """
+    trials = values(text, f"{prefix}_trial")
+    levels = values(text, f"{prefix}_out_v")
+    decisions = values(text, f"{prefix}_cmp")
+    final = once(text, [f"{prefix}_code"])[f"{prefix}_code"]
+    if not len(trials) == len(levels) == len(decisions) == BITS:
+        raise MeasureError(f"the search printed {len(trials)} trials, {len(levels)} levels and "
+                           f"{len(decisions)} decisions, not {BITS} each")
+    code = 1 << (BITS - 1)
+    for step, (trial, decision) in enumerate(zip(trials, decisions)):
+        if decision not in (0, 1):
+            raise MeasureError(f"decision {decision:g} of trial {step + 1} is not 0 or 1")
+        if trial != code:
+            raise MeasureError(f"trial {step + 1} is {trial:g}, the SAR rule gives {code}")
+        bit = 1 << (BITS - 1 - step)
+        if decision:
+            code -= bit
+        if bit > 1:
+            code += bit >> 1
+    if final != code:
+        raise MeasureError(f"the search ends on {final:g}, its decisions give {code}")
+    return code
+
+
+def model_trim(folder, found):
+    """The model's own search with pumob_ctrl in Icarus; return its trim_result."""
+    write_header(folder, found)
+    text = icarus(folder, "model_trim", [MODEL, CONTROL, TRIM_TESTBENCH], "model search done")
+    return search_code(text, "model_search")
+
+
+def transistor_trim(folder, found):
+    """Operating-point search on the transistors with the Schmitt trips of the block run."""
+    body = [f".csparam trip_up = {found['VTRIP_UP']:.6g}", f".csparam trip_dn = {found['VTRIP_DN']:.6g}",
+            f".include {Path(SEARCH).resolve()}"]
+    text = ngspice(folder, "model_trim_search", body)
+
+    # A failed operating point leaves ngspice running on, so its errors are looked for in the log.
+    errors = [line for line in (folder / "model_trim_search.log").read_text().splitlines()
+              if line.lstrip().lower().startswith("error")]
+    if errors:
+        raise MeasureError(f"the transistor search stopped: {errors[0].strip()}")
+    return search_code(text, "search")
+
+
+def unity_gain_hz(found):
+    """Unity-gain frequency of the model's follower with sw_pad closed onto the pad load.
+
+    The loop gain is g(s) Z(s), with the model's transconductance and output node
+        g(s) = GM (A_FAST + (1 - A_FAST) / (1 + s TAU_D)) / (1 + s TAU2)
+        Z(s) = 1 / (1/ROUT + s COUT + 1 / (RPAD_SW + RLOAD + 1 / (s CLOAD)))
+    and the figure is the frequency where |g Z| = 1, found on a log grid and refined by bisection.
+    """
+    for name in ("GM", "ROUT", "COUT", "TAU_D", "TAU2", "RPAD_SW"):
+        if not found.get(name, 0) > 0:
+            raise MeasureError(f"{name} is missing or not positive")
+    if not 0 < found.get("A_FAST", 0) <= 1:
+        raise MeasureError("A_FAST is missing or outside 0 to 1")
+
+    def gain(frequency):
+        s = 2j * math.pi * frequency
+        gm = found["GM"] * (found["A_FAST"] + (1 - found["A_FAST"]) / (1 + s * found["TAU_D"]))
+        gm /= 1 + s * found["TAU2"]
+        pad = 1 / (found["RPAD_SW"] + RLOAD + 1 / (s * CLOAD))
+        return abs(gm / (1 / found["ROUT"] + s * found["COUT"] + pad))
+
+    grid = numpy.logspace(2, 11, 901)
+    above = [gain(frequency) > 1 for frequency in grid]
+    if not above[0] or above[-1]:
+        raise MeasureError("the loop gain does not cross 1 between 100 Hz and 100 GHz")
+    index = above.index(False)
+    low, high = grid[index - 1], grid[index]
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if gain(middle) > 1 else (low, middle)
+    return math.sqrt(low * high)
 
 
 def compare(transistor, model):
@@ -177,17 +288,18 @@ def compare(transistor, model):
     }
 
 
+def trim_figures(model_code, transistor_code):
+    return {
+        "trim_code_model": model_code,
+        "trim_code_transistor": transistor_code,
+        "trim_code_difference": abs(model_code - transistor_code),
+    }
+
+
 def run():
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/model")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    vdd = float(os.environ["SIGNOFF_VDD"])
-
-    # block runs
-    text = ngspice(folder, "model_blocks", [f".include {Path(BLOCKS).resolve()}"],
-                   keep=("model_gm.txt", "model_yout.txt"))
-    ngspice(folder, "model_schmitt", [f".include {Path(SCHMITT).resolve()}"], keep=("model_schmitt.txt",))
-    found = parameters(text, (folder / "model_gm.txt").read_text(), (folder / "model_yout.txt").read_text(),
-                       (folder / "model_schmitt.txt").read_text(), vdd)
+    found = block_parameters(folder, float(os.environ["SIGNOFF_VDD"]))
 
     # transistor step of the settle bench
     ngspice(folder, "settle", settle_body(), keep=("settle.txt",))
@@ -196,7 +308,12 @@ def run():
 
     # model step
     model = settling(read_table(model_settle(folder, found)))
-    return {**compare(transistor, model), **{f"param_{name.lower()}": value for name, value in found.items()}}
+
+    # trim searches, model and transistors
+    codes = trim_figures(model_trim(folder, found), transistor_trim(folder, found))
+
+    return {**compare(transistor, model), **codes, "ugf_mhz": unity_gain_hz(found) / 1e6,
+            **{f"param_{name.lower()}": value for name, value in found.items()}}
 
 
 def main():

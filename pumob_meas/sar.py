@@ -5,6 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+from . import model
 from .logs import MeasureError, command, once
 
 BENCHES = {
@@ -32,17 +33,18 @@ def tail(text, lines=10):
     return "\n".join(text.strip().splitlines()[-lines:])
 
 
-def simulate(kind, root, folder):
-    """Compile and run one bench, and return its log."""
+def simulate(kind, root, folder, include=None):
+    """Compile and run one bench, and return its log; include holds the model's parameter header."""
     top, sources, _ = BENCHES[kind]
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     paths = [str(Path(root, source)) for source in sources]
     image = folder / f"{top}.vvp"
+    search = ["-I", str(Path(include).resolve())] if include else []
 
     # compile
     print(f"compiling {top}", file=sys.stderr)
-    built = subprocess.run(["iverilog", "-g2012", "-Wall", "-s", top, "-o", str(image), *paths],
+    built = subprocess.run(["iverilog", "-g2012", "-Wall", *search, "-s", top, "-o", str(image), *paths],
                            capture_output=True, text=True)
     (folder / f"{top}.compile.log").write_text(built.stdout + built.stderr)
     if built.returncode != 0:
@@ -61,13 +63,26 @@ def simulate(kind, root, folder):
     return done.stdout
 
 
+def search_bench(folder):
+    """Block runs at the command's corner, then the testbench around the model they parameterise."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    found = model.block_parameters(folder, float(os.environ["SIGNOFF_VDD"]))
+    model.write_header(folder, found)
+    figures = counts(simulate("bench", Path.cwd(), folder, include=folder), BENCHES["bench"][2])
+    return {**figures, **{f"param_{name.lower()}": value for name, value in found.items()}}
+
+
 def main():
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
         print(f"usage: python3 -m pumob_meas.sar {'|'.join(BENCHES)}", file=sys.stderr)
         sys.exit(2)
     kind = sys.argv[1]
     folder = Path(os.environ.get("SIGNOFF_DIR") or "build/sar")
-    command(lambda: counts(simulate(kind, Path.cwd(), folder), BENCHES[kind][2]), f"sar {kind}")
+    if kind == "bench":
+        command(lambda: search_bench(folder), "sar bench")
+    else:
+        command(lambda: counts(simulate(kind, Path.cwd(), folder), BENCHES[kind][2]), f"sar {kind}")
 
 
 if __name__ == "__main__":
