@@ -218,6 +218,11 @@ def search_code(text, prefix):
     return code
 
 
+def deck_errors(text):
+    """Lines of an ngspice log that report an error."""
+    return [line.strip() for line in text.splitlines() if line.lstrip().lower().startswith("error")]
+
+
 def model_trim(folder, found):
     """The model's own search with pumob_ctrl in Icarus; return its trim_result."""
     write_header(folder, found)
@@ -232,10 +237,9 @@ def transistor_trim(folder, found):
     text = ngspice(folder, "model_trim_search", body)
 
     # A failed operating point leaves ngspice running on, so its errors are looked for in the log.
-    errors = [line for line in (folder / "model_trim_search.log").read_text().splitlines()
-              if line.lstrip().lower().startswith("error")]
+    errors = deck_errors((folder / "model_trim_search.log").read_text())
     if errors:
-        raise MeasureError(f"the transistor search stopped: {errors[0].strip()}")
+        raise MeasureError(f"the transistor search stopped: {errors[0]}")
     return search_code(text, "search")
 
 

@@ -190,3 +190,129 @@ def test_model_with_a_fifth_of_the_slew_current_misses(tmp_path):
     transistor = model_step(tmp_path / "reference", ISOURCE=115e-6, ISINK=115e-6)
     starved = model_step(tmp_path / "starved", ISOURCE=23e-6, ISINK=23e-6)
     assert model.compare(transistor, starved)["settle_error_pct"] > 100
+
+
+# trim searches
+CASES = ROOT / "tests" / "cases"
+
+
+def search_log(prefix, trials, decisions, final):
+    lines = []
+    for trial, decision in zip(trials, decisions):
+        lines += [f"{prefix}_trial = {trial}", f"{prefix}_out_v = {3.0 if decision else 0.1}",
+                  f"{prefix}_cmp = {decision}"]
+    return "\n".join(lines + [f"{prefix}_code = {final}", ""])
+
+
+def test_transistor_search_of_the_typical_run():
+    text = (CASES / "model_trim_search_tt.log").read_text()
+    assert model.search_code(text, "search") == 31
+    assert model.deck_errors(text) == []
+
+
+def test_search_that_goes_up_every_step():
+    # 32, keep, 48, clear, 40, ... ends on 32 after five high decisions
+    text = search_log("model_search", [32, 48, 40, 36, 34, 33], [0, 1, 1, 1, 1, 1], 32)
+    assert model.search_code(text, "model_search") == 32
+
+
+def test_search_that_goes_down_then_up():
+    text = search_log("search", [32, 16, 24, 20, 22, 23], [1, 0, 1, 0, 0, 1], 22)
+    assert model.search_code(text, "search") == 22
+
+
+def test_search_with_a_trial_off_the_rule_fails():
+    text = search_log("search", [32, 48, 40, 36, 34, 33], [1, 1, 1, 1, 1, 1], 0)
+    with pytest.raises(MeasureError, match="trial 2"):
+        model.search_code(text, "search")
+
+
+def test_search_with_a_wrong_final_code_fails():
+    text = search_log("search", [32, 16, 24, 20, 22, 23], [1, 0, 1, 0, 0, 1], 23)
+    with pytest.raises(MeasureError, match="ends on"):
+        model.search_code(text, "search")
+
+
+def test_search_with_five_trials_fails():
+    text = search_log("search", [32, 16, 24, 20, 22], [1, 0, 1, 0, 0], 22)
+    with pytest.raises(MeasureError):
+        model.search_code(text, "search")
+
+
+def test_search_with_a_failed_operating_point_fails():
+    text = (CASES / "model_trim_search_tt.log").read_text()
+    broken = text.replace("search_out_v = 0.105031", "Error: RHS \"v(out)\" invalid\nsearch_out_v = ", 1)
+    assert model.deck_errors(broken) == ['Error: RHS "v(out)" invalid']
+    with pytest.raises(MeasureError):
+        model.search_code(broken, "search")
+
+
+def test_search_with_an_unknown_result_fails():
+    text = search_log("model_search", [32, 16, 24, 20, 22, 23], [1, 0, 1, 0, 0, 1], 22)
+    with pytest.raises(MeasureError):
+        model.search_code(text.replace("model_search_code = 22", "model_search_code = x"), "model_search")
+
+
+def test_code_difference_in_both_orders():
+    assert model.trim_figures(30, 33)["trim_code_difference"] == 3
+    assert model.trim_figures(33, 30)["trim_code_difference"] == 3
+    assert model.trim_figures(33, 30)["trim_code_model"] == 33
+
+
+def model_search(tmp_path, lsb, **changes):
+    os.chdir(ROOT)
+    tmp_path.mkdir(parents=True, exist_ok=True)
+    found = {**LINEAR, **changes}
+    return model.model_trim(tmp_path, {**found, "VOS": lsb * found["STEP"]})
+
+
+@pytest.mark.parametrize("lsb, code", [(5.3, 27), (-5.3, 37), (0.3, 32), (-0.6, 33), (40.0, 0), (-40.0, 63)])
+def test_model_search_rounds_to_the_nearer_code(tmp_path, lsb, code):
+    # The half step makes the search round: 5.3 LSB high takes 5 codes off.
+    print(f"model search at {lsb} LSB")
+    assert model_search(tmp_path, lsb) == code
+
+
+def test_model_search_without_the_half_step_truncates(tmp_path):
+    assert model_search(tmp_path, -5.3, HALF=0.0) == 37
+    assert model_search(tmp_path / "second", -5.7, HALF=0.0) == 37
+
+
+# unity-gain frequency
+def one_pole_ugf(gm, resistance):
+    return 1 / (2 * math.pi * 20e-12 * math.sqrt(1 / gm ** 2 - resistance ** 2))
+
+
+def test_ugf_of_one_pole_through_the_pad_resistance():
+    # |gm (R + 1/(jwC))| = 1 gives w = 1 / (C sqrt(1/gm^2 - R^2)), with R = 50 + 50 ohm.
+    found = {**LINEAR, "RPAD_SW": 50.0, "COUT": 1e-18}
+    assert model.unity_gain_hz(found) == pytest.approx(one_pole_ugf(1e-3, 100.0), rel=1e-3)
+
+
+def test_ugf_follows_the_transconductance():
+    found = {**LINEAR, "RPAD_SW": 1e-3, "COUT": 1e-18}
+    assert model.unity_gain_hz(found) == pytest.approx(one_pole_ugf(1e-3, 50.001), rel=1e-3)
+    assert model.unity_gain_hz({**found, "GM": 2e-3}) == pytest.approx(one_pole_ugf(2e-3, 50.001), rel=1e-3)
+
+
+def test_ugf_counts_the_output_capacitance():
+    found = {**LINEAR, "RPAD_SW": 1e-3, "COUT": 20e-12}
+    assert model.unity_gain_hz(found) == pytest.approx(1e-3 / (2 * math.pi * 40e-12), rel=1e-3)
+
+
+def test_ugf_above_the_doublet_sees_only_the_fast_share():
+    # With the doublet at 10 kHz, only half of the current reaches the crossover near 4 MHz.
+    found = {**LINEAR, "RPAD_SW": 1e-3, "COUT": 1e-18, "A_FAST": 0.5, "TAU_D": 1 / (2 * math.pi * 1e4)}
+    assert model.unity_gain_hz(found) == pytest.approx(0.5e-3 / (2 * math.pi * 20e-12), rel=0.01)
+
+
+def test_ugf_with_a_missing_parameter_fails():
+    found = dict(LINEAR)
+    del found["COUT"]
+    with pytest.raises(MeasureError):
+        model.unity_gain_hz(found)
+
+
+def test_ugf_with_no_crossing_fails():
+    with pytest.raises(MeasureError):
+        model.unity_gain_hz({**LINEAR, "GM": 1e-15})

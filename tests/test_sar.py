@@ -7,6 +7,7 @@ from pathlib import Path
 
 import pytest
 
+from pumob_meas import model, sar
 from pumob_meas.logs import MeasureError
 from pumob_meas.sar import counts, simulate
 
@@ -98,11 +99,60 @@ def test_reset_bench_on_the_rtl(tmp_path):
 
 
 def test_search_bench_on_the_rtl(tmp_path):
-    done = run("bench", tmp_path)
-    assert done.returncode == 0, done.stderr
-    lines = done.stdout.split("\n")
-    assert lines[0] == "failures = 0"
-    assert lines[1].startswith("checks = ") and int(lines[1].split("=")[1]) > 1000
+    print("search testbench with the parameters of the typical block runs")
+    text = simulate("bench", ROOT, tmp_path, include=CASES / "sar_parameters_tt")
+    found = counts(text, BENCH)
+    assert found["failures"] == 0
+    assert found["checks"] > 4900
+
+
+def test_search_bench_without_its_parameters_fails(tmp_path):
+    with pytest.raises(MeasureError, match="iverilog"):
+        simulate("bench", ROOT, tmp_path)
+
+
+def test_search_command_without_a_corner_fails(tmp_path):
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    environment["SIGNOFF_DIR"] = str(tmp_path)
+    done = subprocess.run([sys.executable, "-m", "pumob_meas.sar", "bench"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    assert done.stdout == ""
+
+
+def typical_parameters():
+    found = {}
+    for line in (CASES / "sar_parameters_tt" / model.HEADER).read_text().splitlines():
+        name, value = line.removeprefix("localparam real P_").rstrip(";").split(" = ")
+        found[name] = float(value)
+    return found
+
+
+def bench_on(tmp_path, monkeypatch, found):
+    monkeypatch.chdir(ROOT)
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    monkeypatch.setattr(model, "block_parameters", lambda folder, vdd: found)
+    return sar.search_bench(tmp_path)
+
+
+def test_search_bench_takes_the_block_runs_parameters(tmp_path, monkeypatch):
+    # The block runs are replaced by their typical result with the DAC scaled down by half, step
+    # and half step together, which the testbench must follow without a failure.
+    typical = typical_parameters()
+    scaled = {**typical, "STEP": 0.5 * typical["STEP"], "HALF": 0.5 * typical["HALF"]}
+    print("search testbench on a DAC of half the typical step")
+    figures = bench_on(tmp_path, monkeypatch, scaled)
+    assert figures["failures"] == 0
+    assert figures["param_step"] == pytest.approx(scaled["STEP"])
+    assert "localparam real P_STEP = 0.000368252014;" in (tmp_path / model.HEADER).read_text()
+
+
+def test_search_bench_fails_on_a_half_step_of_a_whole_step(tmp_path, monkeypatch):
+    # The step halved alone leaves the half-step cell a whole step, so the rounding cases fail.
+    typical = typical_parameters()
+    print("search testbench with the half step as large as the step")
+    figures = bench_on(tmp_path, monkeypatch, {**typical, "STEP": 0.5 * typical["STEP"]})
+    assert figures["failures"] > 0
 
 
 def test_reset_bench_counts_a_planted_slip(tmp_path):

@@ -1,0 +1,17 @@
+localparam real P_GM = 0.000975913074;
+localparam real P_ROUT = 13547998.4;
+localparam real P_COUT = 9.45210362e-14;
+localparam real P_A_FAST = 0.735;
+localparam real P_TAU_D = 6.86349415e-08;
+localparam real P_TAU2 = 3.99779142e-09;
+localparam real P_ISOURCE = 0.000114985385;
+localparam real P_ISINK = 0.00011424494;
+localparam real P_VOUT0 = 1.2;
+localparam real P_VOS = 0.000450459116;
+localparam real P_STEP = 0.000736504027;
+localparam real P_HALF = -0.000366693042;
+localparam real P_RPAD_SW = 50.2454258;
+localparam real P_VTRIP_UP = 1.31487975;
+localparam real P_VTRIP_DN = 1.16096962;
+localparam real P_VCM = 1.19935424;
+localparam real P_VDD = 3.3;
