@@ -1,12 +1,13 @@
 * PUMOB trim search on the transistors by operating points
-* Included after the corner's header, the cells and the Schmitt trips (trip_up, trip_dn, as
-* .csparam lines). The buffer sits in trim mode with the control lines held static, and each trial
-* code gets its own operating point. The search keeps or clears each bit as pumob_ctrl does, by
-* what the Schmitt inverter reads on out, and the inverter keeps its last decision while out lies
-* between its trips.
+* Included after the corner's header, the cells and .csparam lines of the Schmitt trips (trip_up,
+* trip_dn). The inverter keeps its last decision while out lies between the trips.
 .include benches/include/controls.spice
 
 .param code=32
+
+* The plain Newton iteration never converges with the output open loop at a rail, so each
+* operating point starts with gmin stepping.
+.option noopiter
 
 * supplies
 vdd vdd 0 {vdd}
