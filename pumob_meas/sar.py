@@ -40,11 +40,11 @@ def simulate(kind, root, folder, include=None):
     folder.mkdir(parents=True, exist_ok=True)
     paths = [str(Path(root, source)) for source in sources]
     image = folder / f"{top}.vvp"
-    search = ["-I", str(Path(include).resolve())] if include else []
+    headers = ["-I", str(Path(include).resolve())] if include else []
 
     # compile
     print(f"compiling {top}", file=sys.stderr)
-    built = subprocess.run(["iverilog", "-g2012", "-Wall", *search, "-s", top, "-o", str(image), *paths],
+    built = subprocess.run(["iverilog", "-g2012", "-Wall", *headers, "-s", top, "-o", str(image), *paths],
                            capture_output=True, text=True)
     (folder / f"{top}.compile.log").write_text(built.stdout + built.stderr)
     if built.returncode != 0:
