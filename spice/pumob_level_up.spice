@@ -1,5 +1,5 @@
 * PUMOB level shifter up
-.subckt pumob_level_up vdd vdd_logic vss in out out_b
+.subckt pumob_level_up vdd vdd_logic vss in logic_ok out out_b
 
 * pull-downs
 * set side, wide so 1.08 V on the gate beats the long pull-up at ss cold
@@ -19,6 +19,12 @@ Xkeep_a a b vss vss sg13_hv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u p
 Xkeep_b b a vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * gate capacitor to vdd, larger than the other couplings of a, so a follows a fast vdd ramp
 Xcouple_a vdd a vdd vdd sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* reset while vdd_logic is absent
+* With vdd_logic gone both pull-downs are off and the latch would keep its state, so logic_ok low
+* holds a at vdd and out low. 1u/0.4u at full gate drive outruns the set device, whose gate can sit
+* at the detector's rising trip (up to 0.81 V) while the reset is still held.
+Xclear a logic_ok vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * output buffers
 * 100 fF in a few ns at ss
