@@ -2,11 +2,11 @@
 .include spice/pumob_core.spice
 .include spice/pumob_analog.spice
 
-.param vdd=3.3 vdd_logic=1.2 t_vdd=1u t_logic=11u
+.param vdd=3.3 vdd_logic=1.2 t_vdd=1u t_logic=11u ramp_logic=10u
 
-* supply ramps of 10 us from zero
+* supply ramps from zero, 10 us for vdd
 vdd vdd 0 pwl(0 0 {t_vdd} 0 {t_vdd+10u} {vdd})
-vddl vdd_logic 0 pwl(0 0 {t_logic} 0 {t_logic+10u} {vdd_logic})
+vddl vdd_logic 0 pwl(0 0 {t_logic} 0 {t_logic+ramp_logic} {vdd_logic})
 
 * logic levels
 * en, ch0 and d5 follow vdd_logic, so en is high through the whole ramp and the code is 100000
@@ -31,6 +31,7 @@ xdut vdd 0 vdd_logic in0 in1 in2 in3 pad cmp l_ch0 l_ch1 l_ch2 l_ch3 l_trim l_en
 xb_cmp cmp_load cmp vdd_logic 0 sg13g2_buf_1
 
 * inputs through 1 kohm, channel 0 at 1.2 V
+* The sources are up before vdd, so in3 at 1.8 V shows the current that an input draws with vdd off.
 vin0 src0 0 1.2
 vin1 src1 0 0.9
 vin2 src2 0 1.4
@@ -44,7 +45,7 @@ rin3 src3 in3 1k
 rpad pad padc 50
 cpad padc 0 20p
 
-.save v(vdd) v(vdd_logic) vdd#branch v(pad) v(in0)
+.save v(vdd) v(vdd_logic) vdd#branch vin3#branch v(pad) v(in0)
 
 .control
 set num_threads=1
@@ -67,5 +68,22 @@ reset
 tran 10n 80u 0 20n
 let idd = -vdd#branch
 wrdata startup_logic_first.txt v(vdd) v(vdd_logic) idd v(pad) v(in0)
+
+* draw from in3 with vdd still off
+meas tran in3_off avg vin3#branch from=5u to=10u
+let in3_off_ua = -in3_off*1e6
+print in3_off_ua
 destroy all
+
+* vdd_logic rising over 100 us after vdd
+* The detector holds the macro off for the first half of the ramp, so the steps can be longer.
+alterparam t_vdd = 1e-6
+alterparam t_logic = 11e-6
+alterparam ramp_logic = 100e-6
+reset
+tran 10n 121u 0 200n
+let idd = -vdd#branch
+wrdata startup_logic_slow.txt v(vdd) v(vdd_logic) idd v(pad) v(in0)
+destroy all
+rusage all
 .endc

@@ -1,13 +1,18 @@
-"""Settling after power-up, in both supply orders."""
+"""Settling after power-up, in both supply orders and on a slow logic supply."""
 
 from .logs import MeasureError, main, table
 from .settle import last_exit
 
-ORDERS = {"vdd_first": "startup_vdd_first.txt", "logic_first": "startup_logic_first.txt"}
+ORDERS = {"vdd_first": "startup_vdd_first.txt", "logic_first": "startup_logic_first.txt",
+          "logic_slow": "startup_logic_slow.txt"}
+SLOW = "logic_slow"
 CURRENT_BAND = 0.01
 PAD_BAND = 1e-3
 LEAST_CURRENT = 10e-6
 PAD_ERROR = 0.05
+# vdd_logic below any trip of the logic supply detector
+ABSENT_LEVEL = 0.3
+VDD_SETTLE = 5e-6
 
 
 def rise_time(time, supply, share=0.9):
@@ -25,11 +30,19 @@ def rise_time(time, supply, share=0.9):
     return time[index] + (level - supply[index]) / span * (time[index + 1] - time[index])
 
 
-def order_settling(columns):
+def check_columns(columns):
     for name in ("time", "v(vdd)", "v(vdd_logic)", "idd", "v(pad)", "v(in0)"):
         if name not in columns:
             raise MeasureError(f"no {name} column")
+
+
+def order_settling(columns):
+    """Settling time from the later supply's 90 % point, and the final current."""
+    check_columns(columns)
     time, current, pad = columns["time"], columns["idd"], columns["v(pad)"]
+
+    # The settling time counts from the moment both supplies are within 10 % of their final value.
+    # On a slow vdd_logic the macro may settle before that, which counts as zero.
     ready = max(rise_time(time, columns["v(vdd)"]), rise_time(time, columns["v(vdd_logic)"]))
 
     # check that the buffer started at all
@@ -44,13 +57,27 @@ def order_settling(columns):
     return max(0.0, max(current_at, pad_at) - ready), current[-1]
 
 
+def absent_current(columns):
+    """Largest current with vdd up and vdd_logic still below any detector trip."""
+    check_columns(columns)
+    time, current, logic = columns["time"], columns["idd"], columns["v(vdd_logic)"]
+    start = rise_time(time, columns["v(vdd)"]) + VDD_SETTLE
+    window = [value for at, value, level in zip(time, current, logic) if at >= start and level < ABSENT_LEVEL]
+    if not window:
+        raise MeasureError("vdd_logic is never below its absent level once vdd is up")
+    return max(window)
+
+
 def startup(tables):
+    if SLOW not in tables:
+        raise MeasureError(f"no {SLOW} run")
     figures = {}
     for order, columns in tables.items():
         settle, current = order_settling(columns)
         figures[f"settle_{order}_us"] = settle * 1e6
         figures[f"idd_{order}_ua"] = current * 1e6
     figures["settle_us"] = max(figures[f"settle_{order}_us"] for order in tables)
+    figures["idd_logic_absent_ua"] = absent_current(tables[SLOW]) * 1e6
     return figures
 
 

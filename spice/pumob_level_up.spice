@@ -3,7 +3,10 @@
 
 * pull-downs
 * set side, wide so 1.08 V on the gate beats the long pull-up at ss cold
-Xset a in vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xset a in set_foot vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Footer off during the reset, so that a high input draws no current against it while vdd_logic sits
+* below the detector's trip. Same size as the set device but with its gate at vdd, so its drop is small.
+Xset_foot set_foot logic_ok vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * reset side, source on in so no inverted input is needed, same strength as set
 Xreset b vdd_logic in vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
@@ -22,8 +25,7 @@ Xcouple_a vdd a vdd vdd sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u p
 
 * reset while vdd_logic is absent
 * With vdd_logic gone both pull-downs are off and the latch would keep its state, so logic_ok low
-* holds a at vdd and out low. 1u/0.4u at full gate drive outruns the set device, whose gate can sit
-* at the detector's rising trip (up to 0.81 V) while the reset is still held.
+* holds a at vdd and out low. 1u/0.4u flips the latch within a few ns against the weak keeper on a.
 Xclear a logic_ok vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * output buffers
@@ -37,6 +39,7 @@ Xout_b_p out_b out vdd vdd sg13_hv_pmos w=1.2u l=0.4u ng=1 as=0.408p ad=0.408p p
 * wire load
 Cwire_a a vss 1f
 Cwire_b b vss 1f
+Cwire_set_foot set_foot vss 0.5f
 Cwire_out out vss 2f
 Cwire_out_b out_b vss 2f
 .ends

@@ -22,6 +22,7 @@ BLOCK_BENCHES = {
     "pumob_mux": ["loop", "settle"],
     "pumob_switches": ["loop", "settle"],
     "pumob_level_up": ["supply"],
+    "pumob_logic_ok": ["supply", "startup"],
     "pumob_schmitt": ["trim"],
 }
 BENCHES = list(dict.fromkeys(sum(BLOCK_BENCHES.values(), [])))
