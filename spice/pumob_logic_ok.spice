@@ -6,8 +6,8 @@
 * 105 C; 0.72 V at ss, -40 C), and the rising trip at most 0.81 V, well below the lowest 1.08 V
 Xsense sense vdd_logic vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * The load's gate is on vdd_logic, so the load needs no bias and strengthens about fourfold as
-* vdd_logic falls, which lifts sense within about 0.1 us of the trip. 0.3u/70u carries about 0.14 uA
-* with vdd_logic present (0.26 uA at ss, -40 C, 3.6 V), the detector's only standing current.
+* vdd_logic falls, which lifts sense within about 0.1 us of the trip. 0.3u/70u carries 0.14 uA with
+* vdd_logic present at tt and at most 0.31 uA (ff, -40 C, 3.6 V, 1.08 V), the only standing current.
 Xload sense vdd_logic vdd vdd sg13_hv_pmos w=0.3u l=70u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * hysteresis
