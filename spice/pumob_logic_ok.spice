@@ -13,7 +13,9 @@ Xload sense vdd_logic vdd vdd sg13_hv_pmos w=0.3u l=70u ng=1 as=0.102p ad=0.102p
 * hysteresis
 * A second load of four times the first is switched in while vdd_logic is absent. It raises the
 * rising trip by about 0.1 V and costs nothing then, since the sense device is off.
+* minimum switch, its drop is small beside the long load's
 Xhyst_switch hyst present vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* a quarter of the load's length
 Xhyst_load sense vdd_logic hyst vdd sg13_hv_pmos w=0.3u l=16u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * present from sense
@@ -25,7 +27,7 @@ Xpresent_p present sense vdd vdd sg13_hv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.10
 * minimum inverter into the output stage
 Xpresent_b_n present_b present vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xpresent_b_p present_b present vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* twelve shifter gates and the line across the macro, about 60 fF, in a few ns
+* two gates in each of the twelve shifters and the line across the macro, about 0.1 pF, in a few ns
 Xok_n logic_ok present_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xok_p logic_ok present_b vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
