@@ -83,6 +83,42 @@ rhigh and MIM capacitors) and the bipolars follow the transistors' corner, and t
      - 105 C
      - bcs
 
+Absolute maximum ratings
+------------------------
+
+Stresses beyond these values can damage the macro. They are not operating conditions.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Quantity
+     - Rating
+     - Note
+   * - vdd to vss
+     - -0.3 to 3.6 V
+     - The kit's process specification gives the sg13_hv devices 3.3 V of gate voltage at 27 C. The
+       operating range ends at 3.6 V, and no rating above it is given.
+   * - vdd_logic to vss
+     - -0.3 to 1.32 V
+     - Thin-oxide logic devices of 1.2 V nominal, rated to the top of the operating range
+   * - in0 to in3
+     - -0.3 V to vdd + 0.3 V
+     - Also while vdd is off, so with vdd at 0 V an input may not rise above 0.3 V
+   * - pad
+     - -0.3 V to vdd + 0.3 V
+     - Also while vdd is off
+   * - sel, en, trim_mode, clk, trim_code
+     - -0.3 V to vdd_logic + 0.3 V
+     -
+
+The mux's PMOS wells sit on vdd, so an input above vdd forward-biases the drain junction of its pass
+device. With vdd off, the monitored node then feeds vdd through that junction and loads itself through
+the channel's source resistance. You must therefore bring vdd up before any monitored node rises above
+0.3 V, and remove it only after they have fallen. The mux is not power-down tolerant: wells and off
+gates taken from the higher of vdd and the input are not designed. The startup bench holds in3 at 1.8 V
+through 1 kohm while vdd is still off and prints the current it draws (see Electrical characteristics).
+
 Pins
 ----
 
@@ -236,8 +272,11 @@ the tt corner has several points (both supply ends or mismatch samples), Typ is 
 marked so, and for trim_range it is the mean untrimmed offset at tt. The limit is the specification's,
 and a stretch row is printed but gates nothing.
 
-Every bench of the sign-off run simulates the capacitance-only Magic extraction of pumob_core and the
-other blocks from their SPICE schematics. The View column says so as extracted pumob_core. signoff's
+Every bench of the sign-off run simulates the capacitance-only Magic extraction of pumob_core, with the
+fingers of each device merged into one instance and the shorted dummies left out, and the other blocks
+from their SPICE schematics. The View column says so as extracted pumob_core. Every capacitance of the
+extraction is kept, and the kit scales each device's mismatch with its whole w times l, so the merged
+netlist has the statistics of the drawn fingers. signoff's
 own table prints these rows as on the schematic, while each run's netlist holds the extraction.
 
 The noise figures are a .noise estimate at 100 kHz on that netlist, with the mux and the trim DAC

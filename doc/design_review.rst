@@ -160,3 +160,67 @@ waveforms. It was changed for every finding below, and no limit was eased.
      - minor
      - The roll-off is stated beside the sense pair and steering devices.
      - loop bench figures gm_10k_ms, gm_6meg_ms and the pole figures
+
+Review of the landed macro
+--------------------------
+
+With every row met on the drawn core, the macro was reviewed for what the rows cannot see: power
+states, loads and sequences outside the benches, the model's link to the circuit, and the cost of the
+sign-off run. The plan was changed for every finding, and no limit was eased. M3 is still open and
+belongs to the OTA's resizing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - With vdd_logic removed and vdd up, the level shifters' latches kept their state, so the macro
+       stayed on (148.8 uA at tt) and drove the pad. A search cut off this way left the block in trim
+       mode.
+     - serious
+     - pumob_logic_ok, a vdd-domain detector with hysteresis, resets all twelve level shifters to off
+       through their reset input while vdd_logic is below about 0.6 V.
+     - rows logic_lost_current and logic_lost_pad (supply bench, vdd_logic removed in normal mode and in
+       the middle of a search with out high), the planted fault logic_ok_reset_removed, and the startup
+       bench with vdd_logic ramped over 100 us after vdd
+   * - M2
+     - One trim run took 115 CPU s on the extracted core, and the 126 trim runs alone needed about 240
+       CPU minutes, so a CI machine with 2 cores could not finish within its 120 minutes.
+     - serious
+     - The benches simulate Magic's extraction with the fingers of each device merged (44 devices in
+       place of 282), and the trim and function runs use the default charge tolerance.
+     - CPU seconds of every configuration printed by .ci/run; the untrimmed offset at tt on both
+       extractions in the design notes
+   * - M3
+     - The follower is compensated by the pad load alone. With sw_pad open it rings at tens of MHz, and
+       with the pad unprobed a 100 mV step starts a sustained oscillation at tt, ss_cold and ff_hot.
+     - serious
+     - Open. Compensation on out with more transconductance comes with the OTA's resizing.
+     - the project's row of at least 45 degrees of phase margin with sw_pad open, listed in
+       signoff/pending as phase_margin_open
+   * - M4
+     - While disabled, out floats, so a sw_pad closed by a wrong decode draws nothing from the tester and
+       pad_released passes.
+     - moderate
+     - The supply bench prints how long sw_pad's gate is on while disabled and in trim mode.
+     - row pad_gate_released, with the planted fault sw_pad_from_trim_b
+   * - M5
+     - The model's trim search was never compared with the transistors, and the SAR testbench typed in
+       the tt parameters. The circuit fault was judged on a transistor row.
+     - moderate
+     - The model bench runs the model's search with pumob_ctrl against an operating-point search on the
+       transistors, and prints the model's unity-gain frequency. The SAR testbench takes its parameters
+       from block runs at tt.
+     - rows model_trim_code and model_ugf, the planted fault bias_diode_doubled judged on model_ugf
+   * - M6
+     - The mux wells sit on vdd, so an input above vdd with vdd off forward-biases a pass device's drain
+       junction and back-powers vdd.
+     - moderate
+     - The datasheet gives absolute maximum ratings and the power sequence that follows from them. A
+       power-down-tolerant mux is not designed.
+     - startup bench figure in3_off_ua, quoted in the datasheet

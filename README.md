@@ -193,7 +193,7 @@ Other targets:
 | `make layout-png` | doc/pumob_core_layout.png from that GDS, by tools/layout_png.py in KLayout |
 | `make signoff` | `signoff run` on every configuration in signoff/ |
 | `make crossings` | the shortest bench of each block at the crossings of the corner ranges, outside CI, written to doc/crossings.rst |
-| `make cpu` | CPU seconds of one trim run and one function run at tt |
+| `make cpu` | CPU seconds of one run of each bench at tt (one logic run for sar, sar_reset and flow) |
 
 Benches are plain ngspice decks in benches/, and their measurement code is the Python package pumob_meas.
 The logic runs in the sequence benches through ngspice's d_cosim with Icarus, and every logic output reaches
