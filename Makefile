@@ -49,7 +49,7 @@ CORE_MERGED := build/extracted/pumob_core_merged.spice
 
 extracted: $(CORE_MERGED)
 
-$(CORE_MERGED): $(CORE_GDS) tools/merge_fingers.py
+$(CORE_MERGED): $(CORE_GDS) spice/pumob_core.spice spice/pumob_ota.spice spice/pumob_trim_dac.spice tools/merge_fingers.py
 	signoff extract signoff/pumob_core.toml pumob_core
 	$(PYTHON) tools/merge_fingers.py build/extracted/pumob_core.spice $@
 

@@ -137,7 +137,8 @@ Pins
    * - vdd_logic
      - supply
      - 1.08 to 1.32 V
-     - Supply of the control logic and the low side of the level shifters
+     - Supply of the control logic and the low side of the level shifters. It may be removed while vdd
+       stays up, and the macro then turns off
    * - in0 to in3
      - analog input
      - 0.5 to 1.8 V
@@ -217,6 +218,23 @@ registers hold.
      - open
      - on
      - search register, plus the half-step cell
+   * - Logic supply absent
+     - either
+     - either
+     - open
+     - open
+     - open
+     - open
+     - off
+     - 000000, no current
+
+A power-management chip may remove vdd_logic while vdd stays up, also in the middle of a search. The
+level shifters would then keep their last state, so a detector in the vdd domain (pumob_logic_ok)
+resets all twelve of them to off while vdd_logic is below about 0.6 V, with hysteresis. The bias, the
+OTA, the trim DAC, the Schmitt inverter and vcm then lose their current, every switch opens and the
+pad is released. The detector's load is the only current that the macro draws from vdd while disabled.
+When vdd_logic returns, every shifter starts from off and the macro follows en, trim_mode and sel as in
+the table above.
 
 Every change between modes and channels is break-before-make, and the interlocks are in the analog
 switch drivers. Each switch closes only once the level-shifted gate of the switch it conflicts with is

@@ -122,21 +122,204 @@ Model accepted a missing Schmitt trip
    VTRIP_DN ran with a falling trip at 0 V, where cmp never falls, and reported 1,098 failures in
    place of the check. The check now also refuses a zero VTRIP_DN, VOUT0 or VCM.
 
+Detector too slow to release the pad
+   The first vdd_logic detector had a 0.3/200 um load with its gate at vss, about 20 Mohm against some
+   80 fF of channel on the sense node. The node crawled through the next inverter's threshold, and
+   sw_pad stayed closed 0.75 us (tt) to 0.92 us (ff_hot) into the 1 us fall of vdd_logic. The load's
+   gate is now on vdd_logic and the device 70 um long, so it strengthens as vdd_logic falls, and sw_pad
+   opens 0.44 to 0.69 us after the fall starts.
+
+Level shifters fought their reset
+   With only a pull-up to clear it, a shifter whose input was high fought the reset while vdd_logic sat
+   below the detector's rising trip, and on a 100 us ramp at tt the twelve drew 23 uA at 0.70 V. A
+   footer in series with the set device, off during the reset, brings it under 1.4 uA.
+
+Supply and startup benches stopped on the new ramps
+   The supply bench stopped with a too-small time step on kit buffer nodes during the 1 us fall of
+   vdd_logic, with 100 to 200 ns steps on the ramp. Each ramp now has a point every 50 ns. The slow
+   vdd_logic ramp of the startup bench stopped at ff_hot with 200 ns steps as the shifters flipped, and
+   runs with a 100 ns maximum step.
+
+Supply bench too slow
+   The first sequence with the lost-supply phases had five transitions and took 65 CPU s at tt. With the
+   disabled phase placed where vdd_logic returns, four transitions take 48 s.
+
+Model search left the logic unknown
+   The model's trim testbench drove en and trim_mode low from time zero, so Icarus never saw an edge on
+   the asynchronous reset and trim_result came out unknown. Both start unknown and are driven low at
+   1 ns.
+
+Transistor search ran on after a failed operating point
+   With gmin and source stepping both off, an operating point of the open-loop follower failed with a
+   too-small time step, ngspice went on with an invalid v(out), and the search walked to code 63 in
+   483 CPU s. The search keeps the default stepping and skips only the plain Newton step, the bench
+   fails on any error line of the log, and every trial is checked against the SAR rule.
+
+SAR testbench rounding cases tied to the half step
+   Once the testbench took its parameters from block runs, its rounding cases failed 10 checks with a
+   step halved alone, because they hold only while the half step is close to minus half a step. The
+   dac_half_step row holds that ratio on the transistors.
+
 Trim run over its CPU budget
-   One trim run on the extracted core takes about 110 CPU seconds against the 75 s that the plan gives
-   it. Three changes were tried, each on the run at tt, 3.0 V and 27 C:
+   One trim run on the extracted core took about 110 CPU seconds against the 75 s that the plan then gave
+   it, and the 126 trim runs alone needed about 240 CPU minutes. Five changes were tried, each on the
+   run at tt, 3.0 V and 27 C:
 
    1. The pad wait after trim mode went from 1.1 us to about 100 ns (see above), from 159 to 113 s.
+      Kept.
    2. The bench sets XSPICE's trtol to 3, where d_cosim otherwise lowers it to 1 for the whole circuit,
-      which saves about 30 %. A trtol of 7 stopped the run with a too-small time step.
+      which saves about 30 %. A trtol of 7 stopped the run with a too-small time step. Kept.
    3. The step guard put its breakpoints only before the tester's 22 edges, in place of every 5 us.
       The run took 6,711 time points in place of 7,550 and 104.1 s in place of 108.8 s (both run by
-      hand side by side on 2026-12-25), with the same figures. It was not kept, because the gain is
-      4 % and the guard at every 5 us is the form that has run clean at every corner and sample.
+      hand side by side on 2026-12-25), with the same figures. Not kept, because the gain is 4 % and
+      the guard at every 5 us is the form that has run clean at every corner and sample.
+   4. The benches simulate Magic's extraction with the fingers of each device merged into one
+      instance and the shorted dummies dropped (tools/merge_fingers.py, ``make extracted``), 44
+      devices in place of 282, with every capacitance kept. Each time point then evaluates the core
+      once per device instead of once per finger. The run fell from 110 to 57.5 s with 7,568 accepted
+      time points, and its figures agree with those on Magic's netlist to 0.1 uV. Kept.
+   5. The trim and function decks set the default charge tolerance, 1e-14 C, in place of the
+      configuration's 1e-16 C. With 1e-16 C the local truncation error of every femtofarad node is
+      held to about 0.1 mV, so ngspice took picosecond steps through each switching event of the level
+      shifters, the switch drivers and the kit buffers: 492 time points between 50 and 60 ns after en
+      rose, and 975 in the first 25 ns of trim mode. With 1e-14 C the run takes 3,914 time points and
+      31.4 s, and every figure of the trim bench is the same to six digits. 1e-15 C gave 43.5 s. The
+      function run fell from 111 to 58 s with the same figures at tt, and passed at every corner.
+      The supply and startup benches keep 1e-16 C, because their supply ramps stopped with a
+      too-small time step without it. Kept.
 
-   The remaining time is spent at the mode changes. Of the 7,550 points, about 1,000 fall in the first
-   0.1 us after en rises, 1,200 in the first 0.5 us of trim mode, 1,400 in the 0.1 us after trim mode
-   ends, where the unloaded follower rings until sw_pad closes, and 270 to 570 at each clock edge.
-   There, Gear with a relative tolerance of 1e-4 takes picosecond steps on the level shifters and the
-   switch drivers, and every step solves the 282 devices of the extraction. The row stays open in the
-   pending list.
+   With the fourth and fifth changes a trim run takes 31 to 42 CPU seconds and a function run about
+   58 s, within the 60 and 75 s of the plan. Of the 3,914 time points of the trim run, 1,520 fall on the
+   six search edges, 660 in the enable phase, 476 at the start of trim mode and 548 in the 0.2 us after
+   it ends, where the unloaded follower rings until sw_pad closes.
+
+Merged extraction against Magic's
+   Merging fingers changes the mismatch draws but not their statistics, because the kit's sigma scales
+   with the instance's m times w times l. The trim bench at tt over its 20 mismatch samples (signoff
+   sim of commit 56ed958, on each netlist) gave:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure at tt
+        - Magic's extraction
+        - Merged extraction
+      * - Untrimmed offset at 3.0 V, mean and sigma
+        - 0.73 and 0.83 mV
+        - 0.48 and 0.90 mV
+      * - Untrimmed offset at 3.6 V, mean and sigma
+        - 0.79 and 0.83 mV
+        - 0.54 and 0.90 mV
+      * - Untrimmed offset of the nominal sample, 3.0 V
+        - 0.4267 mV
+        - 0.4267 mV
+      * - Largest trimmed offset, both supplies
+        - 0.36 mV
+        - 0.46 mV
+      * - trim_range, mean plus and minus three sigma
+        - -1.75 to 3.27 mV
+        - -2.22 to 3.24 mV
+      * - CPU seconds of the 40 runs, eight side by side on a machine shared with other runs
+        - 4,312
+        - 2,628
+
+   With 20 samples the standard error of the mean is about 0.2 mV and that of sigma about 16 %, so
+   both netlists give the same spread. Every other row at tt, on both netlists:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Row at tt
+        - Magic's extraction
+        - Merged extraction
+      * - dc_gain
+        - 76.05 dB
+        - 76.05 dB
+      * - ugf
+        - 5.647 MHz
+        - 5.648 MHz
+      * - phase_margin
+        - 77.62 deg
+        - 77.63 deg
+      * - noise
+        - 21.70 nV/rtHz
+        - 21.74 nV/rtHz
+      * - settling
+        - 0.4282 us
+        - 0.4284 us
+      * - supply_current
+        - 148.9 uA
+        - 148.9 uA
+      * - logic_lost_current
+        - 0.0078 uA
+        - 0.0055 uA
+      * - logic_lost_pad
+        - 566.7 ns
+        - 566.7 ns
+      * - pad_gate_released
+        - 0 ns
+        - 0 ns
+      * - startup
+        - 1.17 us
+        - 1.17 us
+      * - dac_half_step
+        - 1.000
+        - 1.000
+      * - function_typical
+        - 0.3224 mV
+        - 0.3223 mV
+      * - pad_released
+        - 4.47 pA
+        - 4.47 pA
+      * - model_settling
+        - 5.94 %
+        - 5.97 %
+      * - model_trim_code
+        - 0 codes
+        - 0 codes
+      * - model_ugf
+        - 5.943 MHz
+        - 5.943 MHz
+      * - offset_drift (stretch), 10 samples
+        - 0.45 to 3.78 uV/C
+        - 0.85 to 5.80 uV/C
+
+   These come from signoff sim of each bench at tt on commit f416c9c, both netlists in one batch with six runs
+   side by side. Every figure agrees within its last printed digit except the two that come from
+   the mismatch draws or from nA currents. The drift samples draw other offsets on the merged netlist,
+   and two of its ten samples pass the stretch limit of 5 uV/C. The same runs give each bench's CPU
+   seconds at tt on both netlists:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - Magic's extraction
+        - Merged extraction
+      * - gain
+        - 81.7 s
+        - 34.1 s
+      * - loop
+        - 69.6 s
+        - 32.8 s
+      * - noise
+        - 29.4 s
+        - 13.9 s
+      * - settle
+        - 27.3 s
+        - 19.5 s
+      * - supply
+        - 60.1 s
+        - 38.0 s
+      * - startup
+        - 148.5 s
+        - 103.3 s
+      * - dac
+        - 5.6 s
+        - 4.3 s
+      * - function
+        - 105.7 s
+        - 75.8 s
+      * - model
+        - 70.3 s
+        - 35.9 s

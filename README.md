@@ -33,7 +33,8 @@ the OTA's offset is nulled. The analog side runs from 3.0 to 3.6 V and the logic
 | pumob_mux | spice/pumob_mux.spice | Four hv transmission gates with break-before-make |
 | pumob_switches | spice/pumob_switches.spice | sw_fb, sw_cm_p, sw_cm_n and sw_pad with interlocked drivers |
 | pumob_schmitt | spice/pumob_schmitt.spice | Ratioed Schmitt inverter on the OTA output, powered in trim mode only, with a level-down stage |
-| pumob_level_up | spice/pumob_level_up.spice | vdd_logic to vdd level shifter, twelve instances |
+| pumob_level_up | spice/pumob_level_up.spice | vdd_logic to vdd level shifter with a reset input, twelve instances |
+| pumob_logic_ok | spice/pumob_logic_ok.spice | vdd-domain detector of vdd_logic, resets every level shifter while vdd_logic is absent |
 | pumob_core | spice/pumob_core.spice, layout/pumob_core.tcl | OTA with its trim DAC, the drawn block |
 | pumob_analog | spice/pumob_analog.spice | Analog top level |
 | pumob_ctrl | rtl/pumob_ctrl.sv | Mode decode, SAR search and code mux in SystemVerilog |
@@ -44,7 +45,7 @@ the OTA's offset is nulled. The analog side runs from 3.0 to 3.6 V and the logic
 | Port | Direction | Domain | Description |
 |---|---|---|---|
 | vdd, vss | supply | 3.0 to 3.6 V | Analog supply and ground |
-| vdd_logic | supply | 1.08 to 1.32 V | Logic supply and low side of the level shifters |
+| vdd_logic | supply | 1.08 to 1.32 V | Logic supply and low side of the level shifters, may be removed with vdd up (the macro turns off) |
 | in0 to in3 | analog input | 0.5 to 1.8 V | Monitored nodes |
 | pad | analog output | 0.5 to 1.8 V | Test pad, released in trim mode and when disabled |
 | sel[1:0] | input | vdd_logic | Channel select |
@@ -58,8 +59,12 @@ the OTA's offset is nulled. The analog side runs from 3.0 to 3.6 V and the logic
 
 The OTA and its trim DAC (pumob_core) are drawn by one Magic script, layout/pumob_core.tcl, which places
 the kit's sg13_hv device generators in rows and wires them on Metal2 to Metal4. `make layout` writes
-build/layout/pumob_core.gds, which is never committed. Every bench of signoff/pumob.toml simulates the
-extraction of that layout (capacitance only), and the other blocks as schematics.
+build/layout/pumob_core.gds, which is never committed. `make extracted` takes Magic's capacitance-only
+extraction of that layout (`signoff extract`, with the schematic's net names) and merges the fingers of
+each device into one instance with tools/merge_fingers.py, which leaves 44 devices in place of 282 and
+keeps every capacitance. Every bench of signoff/pumob.toml simulates that merged extraction, and the
+other blocks as schematics. The kit scales each device's mismatch with its whole w times l, so the
+merged netlist keeps the statistics of the drawn fingers.
 
 | Group | Placement |
 |---|---|
@@ -190,6 +195,7 @@ Other targets:
 | `make plots` | the datasheet's plots in doc/plots from the runs of the last `signoff run` in build/signoff |
 | `make datasheet RUN="label"` | the datasheet's generated tables from the same run, labelled with RUN |
 | `make layout` | the drawn core's GDS, build/layout/pumob_core.gds, from layout/pumob_core.tcl in Magic |
+| `make extracted` | the merged extraction of the drawn core, build/extracted/pumob_core_merged.spice, which the benches simulate |
 | `make layout-png` | doc/pumob_core_layout.png from that GDS, by tools/layout_png.py in KLayout |
 | `make signoff` | `signoff run` on every configuration in signoff/ |
 | `make crossings` | the shortest bench of each block at the crossings of the corner ranges, outside CI, written to doc/crossings.rst |
