@@ -88,5 +88,4 @@ tran 10n 152u 0 100n
 let idd = -vdd#branch
 wrdata startup_logic_slow.txt v(vdd) v(vdd_logic) idd v(pad) v(in0)
 destroy all
-rusage all
 .endc

@@ -121,5 +121,4 @@ if pad_on_trim_ns > pad_on_released_ns
   let pad_on_released_ns = pad_on_trim_ns
 end
 print idd_lost_ua pad_on_lost_ns pad_on_released_ns
-rusage all
 .endc
