@@ -76,15 +76,15 @@ print in3_off_ua
 destroy all
 
 * vdd_logic rising over 100 us after vdd
-* The detector holds the macro off for the first half of the ramp, so the steps can be longer than in
-* the two fast orders. With 200 ns steps ngspice stopped with a too-small timestep at ff_hot as the
-* shifters flipped near 0.9 V. vdd_logic reaches 90 % at 101 us, and the run goes on for 51 us more,
-* so that a start-up up to the 50 us limit can still be measured.
+* The steps are held to 50 ns. With 100 and 200 ns ngspice stopped with a too-small timestep at
+* ff_hot, near 70 us, as the detector released the shifters and they flipped onto the kit buffers.
+* vdd_logic reaches 90 % at 101 us, and the run goes on for 51 us more, so that a start-up up to the
+* 50 us limit can still be measured.
 alterparam t_vdd = 1e-6
 alterparam t_logic = 11e-6
 alterparam ramp_logic = 100e-6
 reset
-tran 10n 152u 0 100n
+tran 10n 152u 0 50n
 let idd = -vdd#branch
 wrdata startup_logic_slow.txt v(vdd) v(vdd_logic) idd v(pad) v(in0)
 destroy all

@@ -134,11 +134,22 @@ Level shifters fought their reset
    below the detector's rising trip, and on a 100 us ramp at tt the twelve drew 23 uA at 0.70 V. A
    footer in series with the set device, off during the reset, brings it under 1.4 uA.
 
+Level shifter stuck half way
+   The first clean-clone CI run with the detector failed offset_trimmed and trim_range: at ss, 3.6 V and
+   27 C the en shifter of one mismatch sample and the trim shifter of another stayed half way (node a
+   at 2.15 V, b at 0.07 V), so the macro never enabled or never entered trim mode, and the offsets read
+   1025 and 21.9 mV. The footer added in series with the 2u set device raised the input at which the
+   latch flips to 0.99 V, while the shifter's input sags to about 1.0 V as the reset device feeds b. The
+   set device and its footer are now 4u each, which flips the latch at 0.89 V (sigma 6 mV over 40
+   samples of a single shifter at that corner), and 67 mV below the shifter without a footer. All 40
+   trim runs at ss_hot then passed.
+
 Supply and startup benches stopped on the new ramps
    The supply bench stopped with a too-small time step on kit buffer nodes during the 1 us fall of
    vdd_logic, with 100 to 200 ns steps on the ramp. Each ramp now has a point every 50 ns. The slow
-   vdd_logic ramp of the startup bench stopped at ff_hot with 200 ns steps as the shifters flipped, and
-   runs with a 100 ns maximum step.
+   vdd_logic ramp of the startup bench stopped at ff_hot with 200 ns steps as the detector released
+   the shifters, and again with 100 ns steps once the set device was widened. It runs with a 50 ns
+   maximum step, which costs about 10 CPU s at ff_hot. The trapezoidal method also passed there.
 
 Supply bench too slow
    The first sequence with the lost-supply phases had five transitions and took 65 CPU s at tt. With the

@@ -2,11 +2,14 @@
 .subckt pumob_level_up vdd vdd_logic vss in logic_ok out out_b
 
 * pull-downs
-* set side, wide so 1.08 V on the gate beats the long pull-up at ss cold
-Xset a in set_foot vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* set side
+* 4u with its footer flips the latch at 0.89 V of input at ss, 3.6 V, 27 C (sigma 6 mV), below the
+* 1.0 V that the input sags to while the reset device feeds b. At 2u the footer's drop raised that
+* to 0.99 V, and two trim runs at ss, 3.6 V left the en or trim shifter stuck half way.
+Xset a in set_foot vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * Footer off during the reset, so that a high input draws no current against it while vdd_logic sits
 * below the detector's trip. Same size as the set device but with its gate at vdd, so its drop is small.
-Xset_foot set_foot logic_ok vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xset_foot set_foot logic_ok vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * reset side, source on in so no inverted input is needed, same strength as set
 Xreset b vdd_logic in vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 

@@ -26,6 +26,9 @@ param_isource = 0.000115
 param_a_fast = 0.735
 param_tau_d = 6.9e-08
 param_tau2 = 4e-09
+ugf_mhz = {ugf}
+trim_code_model = {model_code}
+trim_code_transistor = 31
 """
 COMMAND_LOGS = {
     ("sar", "tt"): "failures = 0\nchecks = 4958\n",
@@ -41,7 +44,8 @@ def lay_out_commands(spec, skip=()):
             continue
         (spec / "model" / corner).mkdir(parents=True)
         slow = corner == "ss_hot"
-        text = MODEL_LOG.format(error=20.0 if slow else 4.0, model=0.6 if slow else 0.52)
+        text = MODEL_LOG.format(error=20.0 if slow else 4.0, model=0.6 if slow else 0.52,
+                                ugf=5.1 if slow else 5.9, model_code=30 if slow else 31)
         (spec / "model" / corner / "command.log").write_text(text)
     for (bench, corner), text in COMMAND_LOGS.items():
         (spec / bench / corner).mkdir(parents=True)
@@ -214,6 +218,7 @@ def test_model_table_keeps_each_corner(tmp_path):
     text = datasheet_table.model_table(tmp_path, "case run")
     assert "   * - ss_hot\n     - 0.5\n     - 0.6\n     - 20\n     - 1\n     - 115\n" in text
     assert "   * - tt\n     - 0.5\n     - 0.52\n     - 4\n" in text
+    assert "     - 4\n     - 5.1\n     - 30\n     - 31\n   * - ff_hot" in text
 
 
 def test_model_table_without_a_corner_fails(tmp_path):

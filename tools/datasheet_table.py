@@ -287,7 +287,7 @@ def list_table(head, rows, widths=None):
 
 
 def model_table(spec_folder, run):
-    """Settling times of the transistors and the model at every corner, with the main parameters."""
+    """Settling times and trim codes of the transistors and the model at every corner, with the main parameters."""
     rows = []
     for corner in CORNERS:
         figures = command_figures(Path(spec_folder, "model", corner, "command.log"))
@@ -295,11 +295,14 @@ def model_table(spec_folder, run):
             rows.append([corner, show(figures["settle_transistor_us"]), show(figures["settle_model_us"]),
                          show(figures["settle_error_pct"]), show(figures["param_gm"] * 1e3),
                          show(figures["param_isource"] * 1e6), show(figures["param_a_fast"]),
-                         show(figures["param_tau_d"] * 1e9), show(figures["param_tau2"] * 1e9)])
+                         show(figures["param_tau_d"] * 1e9), show(figures["param_tau2"] * 1e9),
+                         show(figures["ugf_mhz"]), show(figures["trim_code_model"]),
+                         show(figures["trim_code_transistor"])])
         except KeyError as missing:
             raise TableError(f"the model run at {corner} printed no {missing}") from None
     head = ["Corner", "Settling, transistors (us)", "Settling, model (us)", "Difference (%)", "GM (mS)",
-            "ISOURCE (uA)", "A_FAST", "TAU_D (ns)", "TAU2 (ns)"]
+            "ISOURCE (uA)", "A_FAST", "TAU_D (ns)", "TAU2 (ns)", "Unity-gain frequency (MHz)",
+            "Trim code, model", "Trim code, transistors"]
     return "\n".join([HEADER, "", f"Run: {run} (model bench, {Path(spec_folder).as_posix()}/model).", ""]
                      + list_table(head, rows)) + "\n"
 
