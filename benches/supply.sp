@@ -71,7 +71,10 @@ cpad padc 0 20p
 
 .control
 set num_threads=1
-tran 10n 60u 0 200n
+
+* The steps are held to 50 ns. With 200 ns the runs with a planted fault stopped with a too-small
+* timestep at ss_cold as en and trim rose together at 36 us.
+tran 10n 60u 0 50n
 
 * average over the last 4 us of each phase, both supplies
 let idd = -(vdd#branch + vddl#branch)

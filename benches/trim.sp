@@ -43,9 +43,11 @@ cpad padc 0 20p
 
 * charge tolerance
 * The configuration's 1e-16 C is there for the supply ramps of other benches, which this run has
-* not. Here it only makes ngspice take picosecond steps on femtofarad nodes at every switching
-* event, and it doubles the CPU time of the run with the same figures to six digits.
-.options chgtol=1e-14
+* not. Here it makes ngspice take picosecond steps on femtofarad nodes at every switching event,
+* and 1e-15 C takes a third less CPU time with the same figures to six digits. With 1e-14 C one
+* mismatch sample at tt stopped with a too-small timestep after a search edge, and the trapezoidal
+* method stopped in 13 of 109 runs.
+.options chgtol=1e-15
 
 .control
 set num_threads=1

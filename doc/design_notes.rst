@@ -150,6 +150,10 @@ Supply and startup benches stopped on the new ramps
    vdd_logic ramp of the startup bench stopped at ff_hot with 200 ns steps as the detector released
    the shifters, and again with 100 ns steps once the set device was widened. It runs with a 50 ns
    maximum step, which costs about 10 CPU s at ff_hot. The trapezoidal method also passed there.
+   In the second clean-clone CI run both planted faults of the supply bench stopped the same way at
+   ss_cold, as en and trim rose together at 36 us, so neither fault was seen. With a 50 ns maximum
+   step all twelve supply runs (four corners, without a fault and with each fault) finish; the default
+   charge tolerance failed seven of them.
 
 Supply bench too slow
    The first sequence with the lost-supply phases had five transitions and took 65 CPU s at tt. With the
