@@ -321,13 +321,29 @@ The same CI run printed the figures below at tt, with their range over the four 
      - Range over corners
      - Bench
    * - Supply current in trim mode, both supplies
-     - 160.0 uA
-     - tt only
+     - 160.3 uA
+     - 118.2 (ss_cold) to 223.1 uA (ff_hot)
      - supply
    * - Supply current while disabled, both supplies
-     - 0.0077 uA
-     - tt only
+     - 0.145 uA
+     - 0.088 (ss_hot) to 0.324 uA (ff_hot)
      - supply
+   * - Supply current with vdd_logic removed, settled, normal and trim mode
+     - 0.0048 and 0.0055 uA
+     - worst 0.023 uA (ff_hot)
+     - supply
+   * - Time sw_pad stays closed from the start of a 1 us fall of vdd_logic, normal mode
+     - 567 ns
+     - 436 (ss_cold) to 695 ns (ff_hot)
+     - supply
+   * - Time sw_pad's gate is on while disabled and in trim mode
+     - 0 ns
+     - 0 ns at every corner
+     - supply
+   * - Current from in3 at 1.8 V through 1 kohm while vdd is off
+     - 801 uA
+     - 746 (ss_cold) to 905 uA (ff_hot)
+     - startup
    * - Trim DAC step (bit 0), at the follower's input
      - 0.733 mV
      - 0.584 (ss_cold) to 0.941 mV (ff_hot)
@@ -354,17 +370,17 @@ Plots
 .. figure:: plots/loop_gain.png
 
    Loop gain and phase of the follower with the pad load, at codes 000000, 100000 and 111111 and
-   inputs of 0.5, 1.2 and 1.8 V. Loop bench at tt, CI run on a clean clone of 7801ca7, 2026-12-26.
+   inputs of 0.5, 1.2 and 1.8 V. Loop bench at tt, CI run on a clean clone of 10a34c6, 2026-12-26.
 
 .. figure:: plots/noise_spectrum.png
 
    Input-referred noise of the follower (.noise estimate) from 1 kHz to 10 MHz at code 100000 and
-   1.2 V in. Noise bench at tt, CI run on a clean clone of 7801ca7, 2026-12-26.
+   1.2 V in. Noise bench at tt, CI run on a clean clone of 10a34c6, 2026-12-26.
 
 .. figure:: plots/trim_offsets.png
 
    Untrimmed offset at code 100000 and signed offset after the search, for each of the 20 mismatch
-   samples at tt, ss_hot and ff_hot, each at 3.0 and 3.6 V and 27 C. Trim bench, CI run on a clean clone of 7801ca7, 2026-12-26.
+   samples at tt, ss_hot and ff_hot, each at 3.0 and 3.6 V and 27 C. Trim bench, CI run on a clean clone of 10a34c6, 2026-12-26.
 
 .. figure:: pumob_core_layout.png
 
@@ -459,12 +475,20 @@ transconductance is fitted from 1 kHz to three times the loop's crossover. The b
 settle bench's step on the transistors and on the model, and compares the worse of the rising and
 falling 0.1 % settling times.
 
+The model bench also closes the model's own trim loop. The model runs in Icarus with pumob_ctrl and
+the tester's sequence, and its trim code is compared with an operating-point search on the
+transistors at the same corner, in trim mode with the half-step cell on, each bit kept or cleared as
+the Schmitt inverter's trips decide. The two codes may differ by at most one (row model_trim_code).
+The model's unity-gain frequency is the frequency where its transconductance, with the mirror doublet
+and the second pole, times the impedance of its output node with sw_pad and the pad load falls to one
+(row model_ugf, at least 4 MHz). The planted fault of a doubled bias diode is judged on that row.
+
 .. include:: datasheet_model.rst
 
 .. figure:: plots/model_step.png
 
    Pad voltage for the settle bench's rising step on the transistors and on the model. Model bench at
-   tt, CI run on a clean clone of 7801ca7, 2026-12-26.
+   tt, CI run on a clean clone of 10a34c6, 2026-12-26.
 
 Control logic verification
 --------------------------
@@ -474,7 +498,9 @@ buffer model, and by a reset test. The testbench drives the tester's sequence at
 raised half a period before the first rising edge, and computes each expected code from its offset
 with the rounding rule of the half-step cell. Every offset is kept at least 0.05 step from a decision
 threshold, where the Schmitt inverter's hysteresis would make the decision depend on the trial before.
-The model's parameters in this testbench are its own stimulus, rounded from the model bench at tt.
+The model's parameters in this testbench come from block runs at tt that its own command makes on
+the extracted core, the same runs as the model bench's, so the step, the half step and the Schmitt
+trips are never typed in.
 
 .. list-table::
    :header-rows: 1

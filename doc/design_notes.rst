@@ -193,20 +193,98 @@ Trim run over its CPU budget
       devices in place of 282, with every capacitance kept. Each time point then evaluates the core
       once per device instead of once per finger. The run fell from 110 to 57.5 s with 7,568 accepted
       time points, and its figures agree with those on Magic's netlist to 0.1 uV. Kept.
-   5. The trim and function decks set the default charge tolerance, 1e-14 C, in place of the
-      configuration's 1e-16 C. With 1e-16 C the local truncation error of every femtofarad node is
-      held to about 0.1 mV, so ngspice took picosecond steps through each switching event of the level
-      shifters, the switch drivers and the kit buffers: 492 time points between 50 and 60 ns after en
-      rose, and 975 in the first 25 ns of trim mode. With 1e-14 C the run takes 3,914 time points and
-      31.4 s, and every figure of the trim bench is the same to six digits. 1e-15 C gave 43.5 s. The
-      function run fell from 111 to 58 s with the same figures at tt, and passed at every corner.
-      The supply and startup benches keep 1e-16 C, because their supply ramps stopped with a
-      too-small time step without it. Kept.
+   5. The trim and function decks set a looser charge tolerance than the configuration's 1e-16 C.
+      With 1e-16 C the local truncation error of every femtofarad node is held to about 0.1 mV, so
+      ngspice took picosecond steps through each switching event of the level shifters, the switch
+      drivers and the kit buffers: 492 time points between 50 and 60 ns after en rose, and 975 in the
+      first 25 ns of trim mode. With the default 1e-14 C the trim run took 3,914 time points and
+      31.4 s, and 1e-15 C took 43.5 s, both with every figure of the trim bench the same to six
+      digits. The function run fell from 111 to 58 s at 1e-14 C with the same figures at tt, and
+      passed at every corner. In the second clean-clone CI run, one of the 126 trim runs at
+      1e-14 C (tt, 3.0 V, sample 1) stopped with a too-small timestep 0.45 us after a search edge.
+      It passed at 1e-15 and 1e-13 C and with the trapezoidal method, but the trapezoidal method
+      stopped in 13 of 109 trim runs of a sweep over every corner and sample. The trim deck keeps
+      1e-15 C and the function deck 1e-14 C. The supply and startup benches keep 1e-16 C, because their
+      supply ramps stopped with a too-small time step without it. Kept.
 
-   With the fourth and fifth changes a trim run takes 31 to 42 CPU seconds and a function run about
-   58 s, within the 60 and 75 s of the plan. Of the 3,914 time points of the trim run, 1,520 fall on the
-   six search edges, 660 in the enable phase, 476 at the start of trim mode and 548 in the 0.2 us after
-   it ends, where the unloaded follower rings until sw_pad closes.
+   With the fourth and fifth changes a trim run takes about 44 CPU seconds and a function run about
+   62 s at tt, within the 60 and 75 s of the plan.
+
+Cost of the sign-off run
+   The table gives each bench's runs in a whole ``signoff run`` of signoff/pumob.toml, counted from the
+   run folders of the clean-clone CI run of commit 10a34c6, and the CPU seconds of one run at tt. The
+   trim, supply, startup and function figures are reruns of that CI run's tt decks, four side by side,
+   and the others come from ``make cpu`` on commit 0a0686a with the machine otherwise idle.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - Runs
+        - CPU s per run at tt
+        - CPU s
+      * - gain
+        - 4
+        - 25.1
+        - 100
+      * - loop
+        - 4
+        - 23.8
+        - 95
+      * - noise
+        - 4
+        - 10.4
+        - 42
+      * - settle
+        - 4
+        - 9.1
+        - 36
+      * - dac
+        - 4, and 4 of the half-step fault
+        - 1.0
+        - 8
+      * - supply
+        - 4, and 8 of the two supply faults
+        - 34.6
+        - 415
+      * - startup
+        - 4
+        - 94.1
+        - 376
+      * - trim
+        - 126: 20 samples and the nominal run at each of tt, ss_hot and ff_hot at 3.0 and 3.6 V
+        - 51.9
+        - 6,539
+      * - function
+        - 4
+        - 64.7
+        - 259
+      * - drift
+        - 10 samples at tt
+        - 13.4
+        - 134
+      * - model
+        - 4, and 4 of the bias fault
+        - 30.4
+        - 243
+      * - sar
+        - 1, and 1 of its fault
+        - 26.5
+        - 53
+      * - sar_reset
+        - 1
+        - 1.4
+        - 1
+      * - flow
+        - 1
+        - 42.6
+        - 43
+
+   The 192 runs add up to 8,346 CPU seconds at the tt figures. The CI run printed 10,456 CPU
+   seconds for signoff/pumob.toml and 255 for signoff/pumob_core.toml, 10,711 in all against the 10,800
+   of the budget. The difference from the sum is the slower corners, signoff's own work and the eight
+   runs side by side, which raise the CPU time of each. The trim runs take about three quarters of the
+   whole.
 
 Merged extraction against Magic's
    Merging fingers changes the mismatch draws but not their statistics, because the kit's sigma scales

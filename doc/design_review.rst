@@ -193,9 +193,11 @@ belongs to the OTA's resizing.
        CPU minutes, so a CI machine with 2 cores could not finish within its 120 minutes.
      - serious
      - The benches simulate Magic's extraction with the fingers of each device merged (44 devices in
-       place of 282), and the trim and function runs use the default charge tolerance.
-     - CPU seconds of every configuration printed by .ci/run; the untrimmed offset at tt on both
-       extractions in the design notes
+       place of 282), and the trim and function runs take a looser charge tolerance (1e-15 and 1e-14 C
+       in place of 1e-16 C).
+     - CPU seconds of every configuration printed by .ci/run (10,711 for the whole sign-off in the
+       clean-clone CI run of 10a34c6); the untrimmed offset and every row at tt on both extractions in
+       the design notes
    * - M3
      - The follower is compensated by the pad load alone. With sw_pad open it rings at tens of MHz, and
        with the pad unprobed a 100 mV step starts a sustained oscillation at tt, ss_cold and ff_hot.

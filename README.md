@@ -102,50 +102,61 @@ over corners and mismatch, and the reasons for the OTA's sizes.
 
 ## Results
 
-The figures come from the CI run of 2026-12-26 on a clean clone of commit 7801ca7 (`.ci/run`), whose
-`signoff run` simulated the extraction of the drawn core (pumob_core, capacitance only) and every other
-block from its SPICE schematic. Its verdicts were SIGNOFF PASS on signoff/pumob.toml, with all 22 rows
-met and the three planted faults caught (half-step cell, bias diode, late trim result), and SIGNOFF PASS
-on signoff/pumob_core.toml with its layout fault caught. The typical column is the bench's tt run, and
-the worst column is the worst of its corners (tt, ss_cold, ss_hot and ff_hot, or for the trim rows tt,
-ss_hot and ff_hot each at 3.0 and 3.6 V and 27 C). The margin is the distance from the worst figure to
-the limit. The model and logic rows come from the real-number model and from Icarus and OpenROAD, not
-from a transistor netlist.
+The figures come from the CI run of 2026-12-26 on a clean clone of commit 10a34c6 (`.ci/run`), whose
+`signoff run` simulated the extraction of the drawn core (pumob_core, capacitance only, fingers merged)
+and every other block from its SPICE schematic. Its verdicts were SIGNOFF PASS on signoff/pumob.toml,
+with all 27 rows met and the five planted faults caught (half-step cell, bias diode, late trim result,
+detector reset removed, sw_pad decoded from trim_b), and SIGNOFF PASS on signoff/pumob_core.toml with
+its layout fault caught. The run took 10,456 CPU seconds for signoff/pumob.toml and 255 for
+signoff/pumob_core.toml, 10,711 in all (178.5 CPU minutes) against a budget of 180. The typical column
+is the bench's tt run, and the worst column is the worst of its corners (tt, ss_cold, ss_hot and
+ff_hot, or for the trim rows tt, ss_hot and ff_hot each at 3.0 and 3.6 V and 27 C). The margin is the
+distance from the worst figure to the limit. The model and logic rows come from the real-number model
+and from Icarus and OpenROAD, not from a transistor netlist.
 
 | Row | Limit | Typical (tt) | Worst, where | Margin | Bench |
 |---|---|---|---|---|---|
 | dc_gain | at least 66 dB | 76.0 dB | 68.3 dB, ff_hot | 2.3 dB | gain |
-| core_dc_gain (signoff/pumob_core.toml) | at least 66 dB | 76.0 dB | 68.3 dB, ff_hot | 2.3 dB | gain |
+| core_dc_gain (signoff/pumob_core.toml, Magic's extraction) | at least 66 dB | 76.0 dB | 68.3 dB, ff_hot | 2.3 dB | gain |
 | ugf | at least 4 MHz | 5.65 MHz | 4.80 MHz, ss_hot | 0.80 MHz | loop |
 | phase_margin | at least 55 deg | 77.6 deg | 77.2 deg, ss_cold | 22.2 deg | loop |
 | noise at 100 kHz (.noise estimate, mux and trim DAC included) | at most 35 nV/rtHz | 21.7 nV/rtHz | 27.8 nV/rtHz, ss_hot | 7.2 nV/rtHz | noise |
-| offset_trimmed, 20 mismatch samples | at most 1.0 mV | largest 0.36 mV | 0.36 mV, tt 3.0 V sample 20 | 0.64 mV | trim |
-| trim_range, mean plus and minus 3 sigma | within 20 mV | -1.8 to 3.3 mV | 3.3 mV, ff_hot 3.6 V | 16.7 mV | trim |
+| offset_trimmed, 20 mismatch samples | at most 1.0 mV | largest 0.36 mV | 0.36 mV, tt 3.6 V sample 4 | 0.64 mV | trim |
+| trim_range, mean plus and minus 3 sigma | within 20 mV | -2.2 to 3.0 mV | 3.0 mV, ff_hot 3.6 V | 17.0 mV | trim |
 | trim_reach_low and trim_reach_high (project rows) | at least 20 mV each way | 23.5 and 22.8 mV (3.0 V) | 23.2 and 22.5 mV, ss_hot 3.0 V | 2.5 mV | trim |
-| dac_half_step (project row) | 0.8 to 1.2 | 1.0005 | 1.0005, ff_hot | 0.2 | dac |
+| dac_half_step (project row) | 0.8 to 1.2 | 1.000 | 1.001, ff_hot | 0.2 | dac |
 | settling, 0.5 to 1.5 V step to 0.1 % | at most 3 us | 0.43 us | 0.52 us, ss_cold | 2.48 us | settle |
-| supply_current, both supplies | at most 300 uA | 148.8 uA (trim mode 160.0 uA, off 0.008 uA) | tt only | 151 uA | supply |
+| supply_current, both supplies | at most 300 uA | 148.9 uA (trim mode 160.3 uA, off 0.145 uA) | tt only | 151 uA | supply |
+| logic_lost_current (project row), vdd_logic removed in normal and trim mode | at most 1 uA | 0.0055 uA | 0.023 uA, ff_hot | 0.98 uA | supply |
+| logic_lost_pad (project row), sw_pad closed after vdd_logic starts to fall | at most 1000 ns | 567 ns | 695 ns, ff_hot | 305 ns | supply |
+| pad_gate_released (project row), sw_pad's gate on while disabled and in trim mode | 0 ns | 0 ns | 0 ns at every corner | none below the limit | supply |
 | function_typical and function_corners | at most 2.5 mV | 0.32 mV (channels 0.22, 0.26, 0.30, 0.32 mV) | 0.43 mV, ss_hot | 2.07 mV | function |
 | pad_released (project row) | at most 1 uA | 4.5 pA | 147 pA, ff_hot | 1 uA | function |
-| startup | at most 50 us | 1.17 us | 2.43 us, ss_cold | 47.6 us | startup |
-| model_settling, model against transistors (model bench) | at most 15 % | 5.9 % (0.428 us transistors, 0.403 us model) | 6.1 %, ss_cold (0.508 and 0.477 us) | 8.9 % | model |
+| startup, both supply orders and a 100 us vdd_logic ramp | at most 50 us | 1.17 us | 1.98 us, ss_cold | 48.0 us | startup |
+| model_settling, model against transistors (model bench) | at most 15 % | 6.0 % (0.428 us transistors, 0.403 us model) | 6.4 %, ff_hot | 8.6 % | model |
+| model_trim_code (project row), model's search against the transistors' | at most 1 code | 0 (both 011111) | 0 at every corner | 1 code | model |
+| model_ugf (project row), model with the pad load | at least 4 MHz | 5.94 MHz | 5.09 MHz, ss_hot | 1.09 MHz | model |
 | sar_bench and sar_checks (project row) | 0 failures, at least 4900 checks | 0 failures in 4958 checks | no corner | 58 checks above the floor | sar |
 | sar_reset | 0 unknown outputs | 0 | no corner | none below the limit | sar_reset |
 | flow_slack_slow and flow_slack_fast, 5 % derate | at least 0 ns | 0.318 ns slow, 0.133 ns fast (hold; setup about 12.5 us) | 0.133 ns, fast | 0.133 ns | flow |
 | flow_violations | 0 | 0 (121 cells) | no corner | none below the limit | flow |
-| offset_drift (stretch), 10 samples | at most 5 uV/C | 3.78 uV/C worst sample | 3.78 uV/C, tt sample 8 | 1.2 uV/C | drift |
+| offset_drift (stretch), 10 samples | at most 5 uV/C | 5.80 uV/C worst sample | 5.80 uV/C, tt sample 2, missed | -0.8 uV/C | drift |
 | noise (stretch) | at most 25 nV/rtHz | 21.7 nV/rtHz | 27.8 nV/rtHz, missed at ss_hot and ff_hot | -2.8 nV/rtHz | noise |
 
 The model bench printed both 0.1 % settling times at every corner (transistors, then model): tt 0.428
-and 0.403 us, ss_cold 0.508 and 0.477 us, ss_hot 0.453 and 0.438 us, ff_hot 0.372 and 0.353 us. The
+and 0.403 us, ss_cold 0.509 and 0.477 us, ss_hot 0.453 and 0.438 us, ff_hot 0.372 and 0.349 us. The
 datasheet lists the model's parameters and the testbench's cases.
 
 The trimmed offsets spread about zero. Over the 20 samples the signed trimmed offset lies between
--0.36 and +0.36 mV at each of the six combinations (tt -0.30 to +0.36 mV at 3.0 V), and the search
-ends on the sixth clock edge in every sample whose code left 100000. The trim bench's vcm is 1.18 and 1.22 V at
-tt (3.0 and 3.6 V), 1.15 and 1.19 V at ss_hot and 1.22 and 1.26 V at ff_hot. The pad current of the
-pad_released row is below what the run resolves: the few pA printed are the shunt leakage of the
-bench's own relay nodes.
+-0.36 and +0.35 mV at the six combinations (tt -0.33 to +0.34 mV at 3.0 V and -0.36 to +0.33 mV at
+3.6 V), and the search ends on the sixth clock edge in every sample whose code left 100000. The trim
+bench's vcm is 1.18 and 1.22 V at tt (3.0 and 3.6 V), 1.15 and 1.19 V at ss_hot and 1.22 and 1.26 V
+at ff_hot. The pad current of the pad_released row is below what the run resolves: the few pA printed
+are the shunt leakage of the bench's own relay nodes.
+
+The drift stretch row now misses. Its ten samples draw other offsets on the merged netlist than on
+Magic's, and two of them exceed 5 uV/C (5.76 and 5.80), where Magic's netlist gave at most 3.78 uV/C
+with its own draws. doc/design_notes.rst compares both netlists at tt row by row.
 
 The runs that show the findings of the design review (doc/design_review.rst), all at tt from the same
 CI run, on the extracted core, unless named otherwise:
@@ -157,16 +168,23 @@ CI run, on the extracted core, unless named otherwise:
 | R3, L5 | gain bench, recycled diode currents at codes 000000 and 111111: least 3.37 uA at tt, 2.43 uA at ss_cold |
 | R4 | function bench with the clock stopped before trim mode ends: overlap 0 ns for every conflicting switch pair at every corner; startup bench with en high through the vdd_logic ramp: settled in 1.17 us |
 | R5, L2 | trim bench: sixth decision at 315.0 us, trim_result written on edge 6 |
-| R6 | drift bench, 10 mismatch samples at tt: worst 3.78 uV/C, sample 8 |
+| R6 | drift bench, 10 mismatch samples at tt: worst 5.80 uV/C, sample 2 |
 | R7 | function bench: kick of 166 mV at the 100 kohm channel when the mux closes onto it |
-| R8 | noise bench on the schematic core (signoff sim with --schematic, 2026-12-25, before the DAC unit was widened): largest contributions at 100 kHz are the sense pair xm9 and xm10 (9.7 and 9.0 nV/rtHz) and the steering and cross-mirror diodes (7.0 to 5.8). The extracted core splits every device into fingers, so its contributions are printed per finger |
+| R8 | noise bench, largest contributions at 100 kHz on the merged extraction: the sense pair xm9 and xm10 (9.8 and 9.0 nV/rtHz), the cross-mirror diode xm4b (7.1) and the steering diodes xm8a and xm7a (6.4 and 5.8); the merged netlist names its devices xm0 to xm43, and the schematic names here are read from their nets |
 | R9, L1 | DAC bench: half-step current 1.0005 times bit 0's; with the planted fault the row reads 0 |
 | L3 | function bench: 4.5 pA drawn from the tester's 10 kohm source |
 | L7 | function bench: the pad undershoots by 39 mV when it moves from the tester's 1.5 V to channel 0's 0.5 V after trim |
 | L8 | loop bench: transconductance 0.98 mS at 10 kHz and 0.74 mS at 6 MHz |
+| M1 | supply bench, vdd_logic removed with vdd up: 0.0048 uA in normal mode and 0.0055 uA in the middle of a search with out at 3.26 V, sw_pad open 567 ns after the fall starts; with the detector's reset removed (planted fault) the current row fails at every corner |
+| M2 | .ci/run: 10,711 CPU seconds for the whole sign-off; doc/design_notes.rst has the cost by bench and the merged extraction against Magic's at tt |
+| M3 | open: the follower is compensated by the pad load alone; phase_margin_open in signoff/pending |
+| M4 | supply bench: sw_pad's gate on for 0 ns while disabled and in trim mode; with sw_pad decoded from trim_b (planted fault) 12,000 ns |
+| M5 | model bench: model and transistor trim codes both 011111 at every corner, model unity-gain frequency 5.94 MHz at tt; with the bias diode doubled (planted fault) it reads 1.07 to 1.47 MHz |
+| M6 | startup bench: 801 uA drawn from in3 at 1.8 V through 1 kohm while vdd is off (746 to 905 uA over corners) |
 
-The crossings of the corner ranges are in doc/crossings.rst, from `make crossings` of 2026-12-25 on the
-extracted core: all 35 runs met their rows. The thinnest margin there is dc_gain, 67.5 dB with ss
+The crossings of the corner ranges are in doc/crossings.rst, from `make crossings` of 2026-12-25 on
+Magic's extraction of the core, before the merged extraction, the detector and the reset input of the
+level shifters: all 35 runs met their rows. They were not run again. The thinnest margin there is dc_gain, 67.5 dB with ss
 transistors and bcs passives at 3.0 V and 105 C, where the NMOS cascode keeps 0.013 V of headroom.
 
 ## Running it
