@@ -97,8 +97,9 @@ test:
 # CPU seconds of one run of each bench at tt
 # Deck benches are rerun by hand from their run folder, so that the figure is one run's alone.
 DECK_BENCHES := gain loop noise dac trim settle supply function startup
-COMMAND_BENCHES := drift model
-LOGIC_BENCHES := sar sar_reset flow
+COMMAND_BENCHES := drift model sar sar_reset flow
+# sar, sar_reset and flow simulate no corner
+NO_CORNER := sar sar_reset flow
 
 cpu: rtl layout extracted
 	@for bench in $(DECK_BENCHES); do \
@@ -108,12 +109,8 @@ cpu: rtl layout extracted
 	  ( cd $$folder && SPICE_USERINIT_DIR=$$init PDK=ihp-sg13g2 /usr/bin/time -f "$$bench cpu_s = %U" ngspice -b run.sp > cpu.log 2>&1; tail -n 1 cpu.log ); \
 	done
 	@for bench in $(COMMAND_BENCHES); do \
-	  /usr/bin/time -f "$$bench cpu_s = %U" -o build/cpu_$$bench.txt signoff sim $(CONFIG) $$bench --corner tt --samples 0 > /dev/null 2>&1 \
-	    || { echo "$$bench failed" >&2; exit 1; }; \
-	  cat build/cpu_$$bench.txt; \
-	done
-	@for bench in $(LOGIC_BENCHES); do \
-	  /usr/bin/time -f "$$bench cpu_s = %U" -o build/cpu_$$bench.txt signoff sim $(CONFIG) $$bench > /dev/null 2>&1 \
+	  case " $(NO_CORNER) " in *" $$bench "*) flags= ;; *) flags="--corner tt --samples 0" ;; esac; \
+	  /usr/bin/time -f "$$bench cpu_s = %U" -o build/cpu_$$bench.txt signoff sim $(CONFIG) $$bench $$flags > /dev/null 2>&1 \
 	    || { echo "$$bench failed" >&2; exit 1; }; \
 	  cat build/cpu_$$bench.txt; \
 	done

@@ -273,6 +273,20 @@ def test_model_search_rounds_to_the_nearer_code(tmp_path, lsb, code):
     assert model_search(tmp_path, lsb) == code
 
 
+def test_model_with_a_reversed_step_misses_the_transistor_code(tmp_path):
+    # The typical transistor search ends on 31 from about half a step of offset. The same offset in
+    # a model whose DAC steps the wrong way drives the search to a range end, which the row must see.
+    print("model search with the DAC step reversed against the typical transistor search")
+    transistor = model.search_code((CASES / "model_trim_search_tt.log").read_text(), "search")
+    offset = 0.6 * LINEAR["STEP"]
+    right = model_search(tmp_path / "right", 0.6)
+    (tmp_path / "reversed").mkdir()
+    reversed_step = model.model_trim(tmp_path / "reversed", {**LINEAR, "VOS": offset, "STEP": -LINEAR["STEP"],
+                                                             "HALF": -LINEAR["HALF"]})
+    assert model.trim_figures(right, transistor)["trim_code_difference"] <= 1
+    assert model.trim_figures(reversed_step, transistor)["trim_code_difference"] > 1
+
+
 def test_model_search_without_the_half_step_truncates(tmp_path):
     assert model_search(tmp_path, -5.3, HALF=0.0) == 37
     assert model_search(tmp_path / "second", -5.7, HALF=0.0) == 37
