@@ -108,7 +108,9 @@ and every other block from its SPICE schematic. Its verdicts were SIGNOFF PASS o
 with all 27 rows met and the five planted faults caught (half-step cell, bias diode, late trim result,
 detector reset removed, sw_pad decoded from trim_b), and SIGNOFF PASS on signoff/pumob_core.toml with
 its layout fault caught. The run took 10,456 CPU seconds for signoff/pumob.toml and 255 for
-signoff/pumob_core.toml, 10,711 in all (178.5 CPU minutes) against a budget of 180. The typical column
+signoff/pumob_core.toml, 10,711 in all (178.5 CPU minutes) against a budget of 180. A later clean-clone
+CI run of commit 652e93f, which adds a test and changes only the `make cpu` target and a comment of
+.ci/run, gave the same verdicts with 10,325 CPU seconds (10,097 and 228). The typical column
 is the bench's tt run, and the worst column is the worst of its corners (tt, ss_cold, ss_hot and
 ff_hot, or for the trim rows tt, ss_hot and ff_hot each at 3.0 and 3.6 V and 27 C). The margin is the
 distance from the worst figure to the limit. The model and logic rows come from the real-number model
