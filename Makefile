@@ -3,7 +3,7 @@
 PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 CONFIG := signoff/pumob.toml
-BENCHES := gain loop noise dac trim settle supply function startup drift model sar sar_reset flow
+BENCHES := gain loop noise dac trim settle supply function startup ramp drift model sar sar_reset flow
 CORNERS := tt ss_cold ss_hot ff_hot
 BENCH ?= function
 CORNER ?= tt
@@ -70,9 +70,10 @@ plots:
 datasheet:
 	$(PYTHON) tools/datasheet_table.py --run "$(RUN)"
 
-# main job: the whole circuit at the typical corner
+# main job: the whole circuit at the typical corner, ending on each channel's tracking error
 demo: setup rtl layout extracted
 	$(MAKE) --no-print-directory sim BENCH=function CORNER=tt
+	$(PYTHON) -m pumob_meas.demo build/signoff/pumob.sim.function
 
 # one bench at one corner
 sim: rtl layout extracted
@@ -96,7 +97,7 @@ test:
 
 # CPU seconds of one run of each bench at tt
 # Deck benches are rerun by hand from their run folder, so that the figure is one run's alone.
-DECK_BENCHES := gain loop noise dac trim settle supply function startup
+DECK_BENCHES := gain loop noise dac trim settle supply function startup ramp
 COMMAND_BENCHES := drift model sar sar_reset flow
 # sar, sar_reset and flow simulate no corner
 NO_CORNER := sar sar_reset flow

@@ -4,6 +4,7 @@
 module pumob_model_trim_tb;
 
     `include "model_parameters.svh"
+    `include "model_offsets.svh"
 
     localparam int HALF_PERIOD = 25_000;
 
@@ -26,12 +27,13 @@ module pumob_model_trim_tb;
         .ch_en, .trim, .enable, .dac, .trim_result
     );
 
-    // The open-loop output needs no finer step than the search bench's 10 ns.
+    // The open-loop output settles within a few microseconds of each edge. A 100 ns step prints the
+    // same level at every trial as a 10 ns step, in a tenth of the time.
     pumob_model #(
         .GM(P_GM), .ROUT(P_ROUT), .COUT(P_COUT), .A_FAST(P_A_FAST), .TAU_D(P_TAU_D), .TAU2(P_TAU2),
         .ISOURCE(P_ISOURCE), .ISINK(P_ISINK), .VOUT0(P_VOUT0), .VOS(P_VOS), .STEP(P_STEP), .HALF(P_HALF),
         .RPAD_SW(P_RPAD_SW), .VTRIP_UP(P_VTRIP_UP), .VTRIP_DN(P_VTRIP_DN), .VCM(P_VCM), .VDD(P_VDD),
-        .DT_NS(10.0)
+        .DT_NS(100.0)
     ) model (
         .en(enable), .trim, .ch_en, .dac,
         .in0(source), .in1(source), .in2(source), .in3(source),
@@ -45,22 +47,32 @@ module pumob_model_trim_tb;
         en = 1'b0;
         trim_mode = 1'b0;
 
-        // enable, then trim mode half a period before the first edge
+        // enable
         #10_000 en = 1'b1;
-        #10_000 trim_mode = 1'b1;
-        #HALF_PERIOD;
 
-        // print each trial as the edge reads it
-        for (int edge_count = 1; edge_count <= 6; edge_count++) begin
-            $display("model_search_trial = %0d", dac);
-            $display("model_search_out_v = %.6f", out);
-            $display("model_search_cmp = %0d", cmp);
-            clk = 1'b1;
-            #HALF_PERIOD clk = 1'b0;
+        // one search for each injected offset
+        // Normal mode between searches clears the search register and the comparator, as it does
+        // before a search on the chip.
+        for (int index = 0; index < OFFSETS; index++) begin
+            model.vos = P_VOS + injected(index);
+            #10_000 trim_mode = 1'b1;
             #HALF_PERIOD;
+            $display("model_search_offset_v = %.9g", injected(index));
+
+            // print each trial as the edge reads it
+            for (int edge_count = 1; edge_count <= 6; edge_count++) begin
+                $display("model_search_trial = %0d", dac);
+                $display("model_search_out_v = %.6f", out);
+                $display("model_search_cmp = %0d", cmp);
+                clk = 1'b1;
+                #HALF_PERIOD clk = 1'b0;
+                #HALF_PERIOD;
+            end
+
+            $display("model_search_code = %0d", trim_result);
+            trim_mode = 1'b0;
         end
 
-        $display("model_search_code = %0d", trim_result);
         $display("model search done");
         $finish;
     end

@@ -53,8 +53,10 @@ set wr_singlescale
 set wr_vecnames
 
 * vdd first
+* vdd_logic stays at zero for 7 us after vdd is up, where the macro's current with vdd_logic absent is
+* read.
 alterparam t_vdd = 1e-6
-alterparam t_logic = 11e-6
+alterparam t_logic = 18e-6
 reset
 tran 10n 80u 0 20n
 let idd = -vdd#branch
@@ -73,19 +75,5 @@ wrdata startup_logic_first.txt v(vdd) v(vdd_logic) idd v(pad) v(in0)
 meas tran in3_off avg vin3#branch from=5u to=10u
 let in3_off_ua = -in3_off*1e6
 print in3_off_ua
-destroy all
-
-* vdd_logic rising over 100 us after vdd
-* The steps are held to 50 ns. With 100 and 200 ns ngspice stopped with a too-small timestep at
-* ff_hot, near 70 us, as the detector released the shifters and they flipped onto the kit buffers.
-* vdd_logic reaches 90 % at 101 us, and the run goes on for 51 us more, so that a start-up up to the
-* 50 us limit can still be measured.
-alterparam t_vdd = 1e-6
-alterparam t_logic = 11e-6
-alterparam ramp_logic = 100e-6
-reset
-tran 10n 152u 0 50n
-let idd = -vdd#branch
-wrdata startup_logic_slow.txt v(vdd) v(vdd_logic) idd v(pad) v(in0)
 destroy all
 .endc

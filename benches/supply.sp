@@ -68,6 +68,8 @@ rpad pad padc 50
 cpad padc 0 20p
 
 .save vdd#branch vddl#branch v(vdd) v(pad) v(xdut.out) v(xdut.xsw.g_pad)
+.save v(xdut.ch0) v(xdut.ch1) v(xdut.ch2) v(xdut.ch3) v(xdut.trim) v(xdut.en)
+.save v(xdut.d0) v(xdut.d1) v(xdut.d2) v(xdut.d3) v(xdut.d4) v(xdut.d5)
 
 .control
 set num_threads=1
@@ -95,6 +97,25 @@ meas tran pad_on_lost_normal integ pad_closed from=12u to=24u
 meas tran pad_on_off integ pad_closed from=24u to=36u
 meas tran pad_on_trim integ pad_closed from=36u to=48u
 meas tran pad_on_lost_trim integ pad_closed from=48u to=60u
+
+* highest shifter output at the end of each lost phase
+* Every one of the twelve must be reset, since a channel or DAC shifter left high keeps a mux gate
+* or a DAC bit on while en alone turns the bias off.
+let lost_out_normal = 0
+let lost_out_trim = 0
+* A failed measure in this loop would keep the last value, so each starts far above any rail.
+foreach line ch0 ch1 ch2 ch3 trim en d0 d1 d2 d3 d4 d5
+  let level_normal = 1e3
+  let level_trim = 1e3
+  meas tran level_normal find v(xdut.$line) at=24u
+  meas tran level_trim find v(xdut.$line) at=60u
+  if level_normal > lost_out_normal
+    let lost_out_normal = level_normal
+  end
+  if level_trim > lost_out_trim
+    let lost_out_trim = level_trim
+  end
+end
 
 * figures
 let idd_ua = idd_normal*1e6
@@ -124,4 +145,14 @@ if pad_on_trim_ns > pad_on_released_ns
   let pad_on_released_ns = pad_on_trim_ns
 end
 print idd_lost_ua pad_on_lost_ns pad_on_released_ns
+
+* highest of the twelve shifter outputs after either loss, in percent of vdd
+meas tran supply_level find v(vdd) at=24u
+let lost_out_normal_pct = 100*lost_out_normal/supply_level
+let lost_out_trim_pct = 100*lost_out_trim/supply_level
+let lost_out_max_pct = lost_out_normal_pct
+if lost_out_trim_pct > lost_out_max_pct
+  let lost_out_max_pct = lost_out_trim_pct
+end
+print lost_out_normal_pct lost_out_trim_pct lost_out_max_pct
 .endc

@@ -280,6 +280,12 @@ A search cut short never writes trim_result. If trim_mode falls before the sixth
 search register returns to 100000 and trim_result keeps its previous value, so you must start again
 from step 2. en low resets trim_result to 100000.
 
+A dip of vdd_logic during a search voids it, and you must repeat the search from step 1. A dip below
+the detector's falling trip turns off the bias and the Schmitt inverter and holds cmp low, while the
+logic may keep its state if vdd_logic stays above the flip-flops' retention voltage. A clock edge in
+the dip then records a wrong decision, and trim_result is still written on the sixth edge as if the
+search had been complete.
+
 Electrical characteristics
 --------------------------
 
@@ -475,10 +481,17 @@ transconductance is fitted from 1 kHz to three times the loop's crossover. The b
 settle bench's step on the transistors and on the model, and compares the worse of the rising and
 falling 0.1 % settling times.
 
-The model bench also closes the model's own trim loop. The model runs in Icarus with pumob_ctrl and
-the tester's sequence, and its trim code is compared with an operating-point search on the
-transistors at the same corner, in trim mode with the half-step cell on, each bit kept or cleared as
-the Schmitt inverter's trips decide. The two codes may differ by at most one (row model_trim_code).
+The model bench also closes the model's own trim loop, at the nominal offset and at five input
+offsets injected across the trim range. Each injected offset is placed in the middle of a DAC step,
+from the corner's own offset, step and half step, so that a wrong step or a lost half step moves the
+code. The model runs in Icarus with pumob_ctrl and the tester's sequence, with its offset moved
+between searches. On the transistors, in trim mode with the half-step cell on, a DC sweep over all 64
+codes finds the input offset at which each code's output crosses each Schmitt trip. The same six-bit
+search, each bit kept or cleared as the trip in force decides, is then replayed on that table for
+every offset. This is the operating-point search with the offset in series with the input, since the
+OTA sees only the sum of the two, and it costs one sweep in place of six operating points an offset.
+The codes may differ by at most one (row model_trim_code), and only where the transistors' search
+ends within a tenth of a step of a decision (row model_trim_off_decision).
 The model's unity-gain frequency is the frequency where its transconductance, with the mirror doublet
 and the second pole, times the impedance of its output node with sw_pad and the pad load falls to one
 (row model_ugf, at least 4 MHz). The planted fault of a doubled bias diode is judged on that row.

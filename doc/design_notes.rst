@@ -144,6 +144,33 @@ Level shifter stuck half way
    samples of a single shifter at that corner), and 67 mV below the shifter without a footer. All 40
    trim runs at ss_hot then passed.
 
+Shifters released before they could flip
+   On a 120 us vdd_logic ramp at ss, -40 C, 3.6 V the detector released the shifters at 0.811 V, and
+   a shifter with a high input flipped only at 0.984 V (0.798 and 0.961 V at sf), because its set
+   device had to beat a pull-up in strong inversion. In between, its outputs sat at half levels and it
+   drew up to about 0.5 mA (design runs of one detector and two shifters, not kept). The latch's
+   pull-ups now draw through a 0.3/20 um head with its gate on vdd_logic, the same device as the
+   detector's load, so the current that the set device must beat tracks the detector's trip. A high
+   shifter then flips 84 to 193 mV below the rising trip over tt, ss_cold, ss_hot, ff_hot and sf and ss
+   at -40 C, 3.6 V, and reaches 90 % of vdd within 30 ns of the release. With a 0.3/10 um head the
+   margin at ss_cold was 50 mV, and a set device of 6u in place of 4u gained only 5 to 7 mV.
+
+Shifter turned off after the mux closed
+   With the head alone, node a rose through the head's 0.1 to 1 uA, so a shifter turned off 66 to
+   130 ns after its input fell, which outlasts the mux's 40 ns hold after a channel's ch rises. At trim
+   exit at tt, mux gate 0 and sw_cm_p were on together for 0.59 ns (function bench). Outputs taken
+   from b turned off in 7 ns but on in 30 to 55 ns, and a trim run then took 17 % more time points,
+   about 50 more at every DAC code change. A 5 by 5 um MIM reservoir on the latch supply now feeds each
+   edge, so the shifter switches in 6 to 13 ns with its outputs on a as before. A trim run at tt and
+   3.0 V takes 7,498 time points against 7,372 with the landed shifter.
+
+Detector's crowbar at its trip
+   The detector's inverters drew 270 to 390 uA for a few ns as it snapped at its rising trip, and 2.4
+   to 4 uA on average within 20 mV of it (the same design runs). Each stage is now long, 0.3/4 um
+   after the sense node, 0.3/2 um next and 0.5/1 and 1/1 um at the output. The peak fell to 46 to
+   111 uA, most of it the charge of the reset line, and the average to 0.6 to 1.9 uA. The reset line's
+   fall in a 1 us removal of vdd_logic moved from 690 to 734 ns at ff_hot.
+
 Supply and startup benches stopped on the new ramps
    The supply bench stopped with a too-small time step on kit buffer nodes during the 1 us fall of
    vdd_logic, with 100 to 200 ns steps on the ramp. Each ramp now has a point every 50 ns. The slow

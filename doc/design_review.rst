@@ -186,8 +186,8 @@ belongs to the OTA's resizing.
      - pumob_logic_ok, a vdd-domain detector with hysteresis, resets all twelve level shifters to off
        through their reset input while vdd_logic is below about 0.6 V.
      - rows logic_lost_current and logic_lost_pad (supply bench, vdd_logic removed in normal mode and in
-       the middle of a search with out high), the planted fault logic_ok_reset_removed, and the startup
-       bench with vdd_logic ramped over 100 us after vdd
+       trim mode at code 111111 with out high, both driven from kit buffers at DC, not a search in
+       progress), the planted fault logic_ok_reset_removed, and the ramp bench (see N1)
    * - M2
      - One trim run took 115 CPU s on the extracted core, and the 126 trim runs alone needed about 240
        CPU minutes, so a CI machine with 2 cores could not finish within its 120 minutes.
@@ -226,3 +226,65 @@ belongs to the OTA's resizing.
      - The datasheet gives absolute maximum ratings and the power sequence that follows from them. A
        power-down-tolerant mux is not designed.
      - startup bench figure in3_off_ua, quoted in the datasheet
+
+Review of the logic supply detector
+-----------------------------------
+
+The detector, the shifters' reset and the model's trim comparison were reviewed once they had landed,
+with short runs of a shifter and the detector at ss and sf, -40 C, 3.6 V. Every finding below was
+fixed, and no limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - On a slow vdd_logic ramp the detector released the shifters at 0.811 V, and a shifter with a high
+       input flipped only at 0.984 V (ss, -40 C, 3.6 V). In between, its outputs sat at half levels and
+       it drew up to about 0.1 mA, so a vdd_logic parked there left the macro neither off nor on.
+     - serious
+     - The latch's pull-ups draw through a head on vdd_logic, the detector's load device at two sevenths
+       of its length, with a MIM reservoir that feeds the edges. A high shifter's set device wins 80 to
+       190 mV below the rising trip, so every shifter flips as the release comes.
+     - rows ramp_window, ramp_release and ramp_stuck of the ramp bench at the four corners of
+       signoff/pumob.toml and over 20 mismatch samples at sf and ss, -40 C, 3.6 V in
+       signoff/pumob_ramp.toml, with the planted fault shifter_release_landed
+   * - N2
+     - The planted fault of the lost-supply rows removed all twelve resets and was caught through the
+       enable shifter alone. With only xl_ch0's reset removed, channel 0's gate stayed closed after
+       vdd_logic was lost and both rows passed.
+     - serious
+     - The supply bench prints the highest of the twelve shifter outputs after each loss.
+     - row logic_lost_outputs, with the planted fault logic_ok_reset_ch0_removed
+   * - N3
+     - The nominal offset is smaller than one DAC step, so the model's search and the transistors' ended
+       on 011111 at every corner whatever the model's step.
+     - serious
+     - Both searches run at the same injected input offsets, spread over the trim range and set in the
+       middle of a step.
+     - rows model_trim_code and model_trim_off_decision, and the pytest cases of a reversed and a doubled
+       model step
+   * - N4
+     - The shifter's flip was never run at its weakest corner, slow NMOS and fast PMOS at -40 C and
+       3.6 V, where it came near the 1.08 V minimum of vdd_logic.
+     - serious
+     - As N1. signoff/pumob_ramp.toml holds sf and ss at -40 C and 3.6 V, which no corner of
+       signoff/pumob.toml has.
+     - row ramp_release (at most 1.0 V) over 20 mismatch samples at both corners
+   * - N5
+     - Near its rising trip the detector drew 5 to 14 uA for about 1 us, and a spike of 191 to 457 uA as
+       it snapped.
+     - minor
+     - Every stage after the sense node is long, so that its crowbar stays small.
+     - ramp bench figures idd_trip_peak_ua and idd_trip_avg_ua, quoted in the datasheet
+   * - N6
+     - A vdd_logic dip during a search turns the analog side off while the logic may keep its state, so
+       a decision can be recorded from an unpowered comparator.
+     - minor
+     - The datasheet's trim procedure says that a dip voids the search and the search is repeated.
+     - the datasheet

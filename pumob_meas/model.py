@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -21,10 +22,21 @@ CONTROL = "rtl/pumob_ctrl.sv"
 TESTBENCH = "benches/model_settle_tb.sv"
 TRIM_TESTBENCH = "benches/model_trim_tb.sv"
 HEADER = "model_parameters.svh"
+OFFSETS_HEADER = "model_offsets.svh"
+LEVELS = "model_trim_levels.txt"
 
 RLOAD = 50.0
 CLOAD = 20e-12
 BITS = 6
+
+# target codes of the injected offsets
+# In each, the bit above the lowest set bit is clear, so the trial at the code comes right after a
+# high decision. A model that has lost its half step sits on its decision there, keeps the high
+# decision and ends a code low.
+TARGETS = (58, 41, 29, 20, 9)
+NEAR_DECISION = 0.1
+HOLD_RANGE = 0.1
+
 POINTS = ("model_out_mid", "model_level_v", "model_out_code0", "model_out_code63", "model_out_half",
           "model_vcm", "model_i_source", "model_i_sink", "model_sw_pad_drop", "model_i_pad")
 
@@ -223,24 +235,155 @@ def deck_errors(text):
     return [line.strip() for line in text.splitlines() if line.lstrip().lower().startswith("error")]
 
 
-def model_trim(folder, found):
-    """The model's own search with pumob_ctrl in Icarus; return its trim_result."""
+def injected_offsets(found):
+    """No offset for the nominal search, then one offset for each code of TARGETS.
+
+    The search ends on code c where the trimmed offset VOS + V + STEP (c - 32) + HALF lies between
+    -STEP and 0, so V = -(VOS + HALF + STEP (c - 31.5)) puts it half a step from either decision.
+    VOS, STEP and HALF are the block runs' at the corner of the run.
+    """
+    for name in ("VOS", "STEP", "HALF"):
+        if name not in found:
+            raise MeasureError(f"{name} is missing")
+    if found["STEP"] == 0:
+        raise MeasureError("the DAC step is zero")
+    return [0.0] + [-(found["VOS"] + found["HALF"] + found["STEP"] * (code - 31.5)) for code in TARGETS]
+
+
+def write_offsets(folder, offsets):
+    """The offsets as OFFSETS and injected(index), for the trim testbench to include."""
+    lines = [f"localparam int OFFSETS = {len(offsets)};", "",
+             "function automatic real injected(input int index);", "    case (index)"]
+    lines += [f"        {index}: injected = {offset:.9g};" for index, offset in enumerate(offsets)]
+    lines += ["        default: injected = 0.0;", "    endcase", "endfunction", ""]
+    header = Path(folder, OFFSETS_HEADER)
+    header.write_text("\n".join(lines))
+    return header
+
+
+def split_searches(text, prefix, offsets):
+    """A log of several searches cut before each PREFIX_offset_v line, one part for each offset in order."""
+    starts = [match.start() for match in re.finditer(rf"(?m)^\s*{re.escape(prefix)}_offset_v\s*=", text)]
+    if len(starts) != len(offsets):
+        raise MeasureError(f"the log holds {len(starts)} searches for {len(offsets)} offsets")
+    parts = [text[start:end] for start, end in zip(starts, starts[1:] + [len(text)])]
+    for number, (part, offset) in enumerate(zip(parts, offsets), start=1):
+        printed = once(part, [f"{prefix}_offset_v"])[f"{prefix}_offset_v"]
+        if abs(printed - offset) > 1e-9:
+            raise MeasureError(f"search {number} ran at {printed:.6g} V, not at {offset:.6g} V")
+    return parts
+
+
+def model_trim(folder, found, offsets):
+    """The model's own searches with pumob_ctrl in Icarus, one for each offset; return their trim_results."""
     write_header(folder, found)
+    write_offsets(folder, offsets)
     text = icarus(folder, "model_trim", [MODEL, CONTROL, TRIM_TESTBENCH], "model search done")
-    return search_code(text, "model_search")
+    return [search_code(part, "model_search") for part in split_searches(text, "model_search", offsets)]
 
 
-def transistor_trim(folder, found):
-    """Operating-point search on the transistors with the Schmitt trips of the block run."""
-    body = [f".csparam trip_up = {found['VTRIP_UP']:.6g}", f".csparam trip_dn = {found['VTRIP_DN']:.6g}",
+def decision_levels(columns, vdd):
+    """Input offset at which each code's decision changes, at the falling trip (0) and the rising trip (1).
+
+    The sweep's last point of a code at a trip is the settled one, and the points between the trips
+    are passed over. The settled point's DAC lines must read the code, and the held voltage must lie
+    within HOLD_RANGE, which a working DAC never nears.
+    """
+    names = ["v(code)", "v(select)", "level"] + [f"v(d{bit})" for bit in range(BITS)]
+    for name in names:
+        if name not in columns:
+            raise MeasureError(f"no {name} in the table of decision levels")
+    settled = {}
+    for index, (code, select) in enumerate(zip(columns["v(code)"], columns["v(select)"])):
+        if abs(code - round(code)) > 1e-6:
+            raise MeasureError(f"row {index + 1} is at code {code:g}")
+        if abs(select - round(select)) < 1e-6:
+            settled[(round(code), round(select))] = index
+
+    levels = {0: [], 1: []}
+    for trip, name in ((0, "falling"), (1, "rising")):
+        for code in range(1 << BITS):
+            if (code, trip) not in settled:
+                raise MeasureError(f"no level for code {code} at the {name} trip")
+            index = settled[(code, trip)]
+            for bit in range(BITS):
+                line = columns[f"v(d{bit})"][index]
+                if abs(line - (vdd if code >> bit & 1 else 0.0)) > 0.05 * vdd:
+                    raise MeasureError(f"DAC line d{bit} is at {line:.3g} V for code {code}")
+            level = columns["level"][index]
+            if abs(level) > HOLD_RANGE:
+                raise MeasureError(f"code {code} needs {level:.3g} V at the {name} trip, beyond the holding range")
+            levels[trip].append(level)
+    return levels
+
+
+def transistor_search(levels, offset):
+    """The SAR search on the transistors at an injected offset, from the decision levels.
+
+    The OTA sees only the sum of the sources in series with its input, so an operating point with
+    the offset injected there puts out above the trip exactly where the offset lies above the level.
+    A trial turns high there, at the trip in force: the rising trip after a low decision and the
+    falling trip after a high one, with the Schmitt inverter low before the first trial. Returns the
+    final code and the trials as (code, trip, level, decision).
+    """
+    code, decision, trials = 1 << (BITS - 1), 0, []
+    for step in range(BITS):
+        trip = 0 if decision else 1
+        level = levels[trip][code]
+        decision = int(offset >= level if trip == 0 else offset > level)
+        trials.append((code, trip, level, decision))
+        bit = 1 << (BITS - 1 - step)
+        if decision:
+            code -= bit
+        if bit > 1:
+            code += bit >> 1
+    return code, trials
+
+
+def residual(levels, trials, offset, code):
+    """Distance of the injected offset from the nearest decision of the transistors' search, in steps.
+
+    The final code c holds between two decision levels. Above the level of code c, the trial at c
+    turns high and the search ends below c. Below the level of code c + 1, the trial at c + 1 turns
+    low and the search ends above c. Both codes are trials of every search that ends inside the
+    range, and each level is taken at the trip that the search applied in that trial. The residual
+    is the distance to the nearer of the two levels over the distance between them, so 0 lies on a
+    decision and 0.5 in the middle of the step. At code 0 or 63 only one level bounds the code, and
+    the step from it to the code beyond, at the same trip, is the unit.
+    """
+    applied = {trial: (trip, level) for trial, trip, level, _ in trials}
+    top = (1 << BITS) - 1
+    for number in (code, code + 1):
+        if 0 < number <= top and number not in applied:
+            raise MeasureError(f"the search ending on {code} never tried code {number}")
+
+    if 0 < code < top:
+        upper, lower = applied[code][1], applied[code + 1][1]
+        distance, span = min(upper - offset, offset - lower), upper - lower
+    elif code == 0:
+        trip, lower = applied[1]
+        distance, span = offset - lower, levels[trip][0] - lower
+    else:
+        trip, upper = applied[top]
+        distance, span = upper - offset, levels[trip][top - 1] - upper
+    if span <= 0:
+        raise MeasureError(f"the decision levels around code {code} are not in order")
+    if distance < 0:
+        raise MeasureError(f"the offset lies outside the levels of code {code}")
+    return distance / span
+
+
+def transistor_levels(folder, found):
+    """Decision levels of every code on the transistors, with the Schmitt trips of the block run."""
+    body = [f".param trip_up = {found['VTRIP_UP']:.6g}", f".param trip_dn = {found['VTRIP_DN']:.6g}",
             f".include {Path(SEARCH).resolve()}"]
-    text = ngspice(folder, "model_trim_search", body)
+    ngspice(folder, "model_trim_levels", body, keep=(LEVELS,))
 
     # A failed operating point leaves ngspice running on, so its errors are looked for in the log.
-    errors = deck_errors((folder / "model_trim_search.log").read_text())
+    errors = deck_errors((folder / "model_trim_levels.log").read_text())
     if errors:
-        raise MeasureError(f"the transistor search stopped: {errors[0]}")
-    return search_code(text, "search")
+        raise MeasureError(f"the transistor sweep stopped: {errors[0]}")
+    return decision_levels(read_table((folder / LEVELS).read_text()), found["VDD"])
 
 
 def unity_gain_hz(found):
@@ -292,12 +435,29 @@ def compare(transistor, model):
     }
 
 
-def trim_figures(model_code, transistor_code):
-    return {
-        "trim_code_model": model_code,
-        "trim_code_transistor": transistor_code,
-        "trim_code_difference": abs(model_code - transistor_code),
-    }
+def trim_figures(offsets, model_codes, searches):
+    """Both codes and the transistors' residual at each offset, with the largest difference.
+
+    trim_differences_off_decision counts the offsets whose codes differ although the residual lies
+    farther than NEAR_DECISION from a decision. The first offset is the nominal search's, and its
+    figures keep the names without a number.
+    """
+    if not len(offsets) == len(model_codes) == len(searches):
+        raise MeasureError(f"{len(offsets)} offsets, {len(model_codes)} model codes and {len(searches)} searches")
+    figures, differences, clear = {}, [], 0
+    for index, (offset, model_code, (transistor_code, steps)) in enumerate(zip(offsets, model_codes, searches)):
+        name = f"trim{index}" if index else "trim"
+        if index:
+            figures[f"{name}_offset_mv"] = offset * 1e3
+        figures[f"{name}_code_model"] = model_code
+        figures[f"{name}_code_transistor"] = transistor_code
+        figures[f"{name}_residual_steps"] = steps
+        differences.append(abs(model_code - transistor_code))
+        if model_code != transistor_code and steps > NEAR_DECISION:
+            clear += 1
+    figures["trim_code_difference"] = max(differences)
+    figures["trim_differences_off_decision"] = clear
+    return figures
 
 
 def run():
@@ -313,8 +473,18 @@ def run():
     # model step
     model = settling(read_table(model_settle(folder, found)))
 
-    # trim searches, model and transistors
-    codes = trim_figures(model_trim(folder, found), transistor_trim(folder, found))
+    # trim searches at the nominal and the injected offsets, model and transistors
+    offsets = injected_offsets(found)
+    model_codes = model_trim(folder, found, offsets)
+    levels = transistor_levels(folder, found)
+    searches = []
+    for offset, model_code in zip(offsets, model_codes):
+        code, trials = transistor_search(levels, offset)
+        steps = residual(levels, trials, offset, code)
+        log(f"offset {offset * 1e3:+.3f} mV: model {model_code}, transistors {code} "
+            f"({' '.join(f'{trial}:{decision}' for trial, _, _, decision in trials)}), residual {steps:.3f} steps")
+        searches.append((code, steps))
+    codes = trim_figures(offsets, model_codes, searches)
 
     return {**compare(transistor, model), **codes, "ugf_mhz": unity_gain_hz(found) / 1e6,
             **{f"param_{name.lower()}": value for name, value in found.items()}}

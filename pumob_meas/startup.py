@@ -1,11 +1,11 @@
-"""Settling after power-up, in both supply orders and on a slow logic supply."""
+"""Settling after power-up, in both supply orders, and the current while vdd_logic is absent."""
 
 from .logs import MeasureError, main, table
 from .settle import last_exit
 
-ORDERS = {"vdd_first": "startup_vdd_first.txt", "logic_first": "startup_logic_first.txt",
-          "logic_slow": "startup_logic_slow.txt"}
-SLOW = "logic_slow"
+ORDERS = {"vdd_first": "startup_vdd_first.txt", "logic_first": "startup_logic_first.txt"}
+# the run in which vdd is up for a while before vdd_logic rises
+ABSENT = "vdd_first"
 CURRENT_BAND = 0.01
 PAD_BAND = 1e-3
 LEAST_CURRENT = 10e-6
@@ -42,7 +42,7 @@ def order_settling(columns):
     time, current, pad = columns["time"], columns["idd"], columns["v(pad)"]
 
     # The settling time counts from the moment both supplies are within 10 % of their final value.
-    # On a slow vdd_logic the macro may settle before that, which counts as zero.
+    # A macro that settles before that counts as zero.
     ready = max(rise_time(time, columns["v(vdd)"]), rise_time(time, columns["v(vdd_logic)"]))
 
     # check that the buffer started at all
@@ -69,15 +69,15 @@ def absent_current(columns):
 
 
 def startup(tables):
-    if SLOW not in tables:
-        raise MeasureError(f"no {SLOW} run")
+    if ABSENT not in tables:
+        raise MeasureError(f"no {ABSENT} run")
     figures = {}
     for order, columns in tables.items():
         settle, current = order_settling(columns)
         figures[f"settle_{order}_us"] = settle * 1e6
         figures[f"idd_{order}_ua"] = current * 1e6
     figures["settle_us"] = max(figures[f"settle_{order}_us"] for order in tables)
-    figures["idd_logic_absent_ua"] = absent_current(tables[SLOW]) * 1e6
+    figures["idd_logic_absent_ua"] = absent_current(tables[ABSENT]) * 1e6
     return figures
 
 

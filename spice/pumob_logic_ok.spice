@@ -19,17 +19,19 @@ Xhyst_switch hyst present vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0
 Xhyst_load sense vdd_logic hyst vdd sg13_hv_pmos w=0.3u l=16u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * present from sense
-* small and long, since sense moves at the load current
-Xpresent_n present sense vss vss sg13_hv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-Xpresent_p present sense vdd vdd sg13_hv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* Sense moves at the load current, so this stage sits half-way for about a microsecond near the
+* trip. 0.3u/4u holds its crowbar to a few uA there, where 0.3u/1u drew 5 to 14 uA.
+Xpresent_n present sense vss vss sg13_hv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xpresent_p present sense vdd vdd sg13_hv_pmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * drive the reset line
-* minimum inverter into the output stage
-Xpresent_b_n present_b present vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xpresent_b_p present_b present vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* two gates in each of the twelve shifters and the line across the macro, about 0.1 pF, in a few ns
-Xok_n logic_ok present_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xok_p logic_ok present_b vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Each stage is long so that its crowbar on the slow edge before it stays small. With 0.5u/0.45u
+* and 1u/0.45u stages the snap at the trip drew 270 to 390 uA for a few ns.
+Xpresent_b_n present_b present vss vss sg13_hv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xpresent_b_p present_b present vdd vdd sg13_hv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* two gates in each of the twelve shifters and the line across the macro, about 0.1 pF, in tens of ns
+Xok_n logic_ok present_b vss vss sg13_hv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xok_p logic_ok present_b vdd vdd sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * wire load, about 0.1 fF per um of estimated route
 Cwire_sense sense vss 1f

@@ -253,17 +253,11 @@ def test_search_with_an_unknown_result_fails():
         model.search_code(text.replace("model_search_code = 22", "model_search_code = x"), "model_search")
 
 
-def test_code_difference_in_both_orders():
-    assert model.trim_figures(30, 33)["trim_code_difference"] == 3
-    assert model.trim_figures(33, 30)["trim_code_difference"] == 3
-    assert model.trim_figures(33, 30)["trim_code_model"] == 33
-
-
 def model_search(tmp_path, lsb, **changes):
     os.chdir(ROOT)
     tmp_path.mkdir(parents=True, exist_ok=True)
     found = {**LINEAR, **changes}
-    return model.model_trim(tmp_path, {**found, "VOS": lsb * found["STEP"]})
+    return model.model_trim(tmp_path, {**found, "VOS": lsb * found["STEP"]}, [0.0])[0]
 
 
 @pytest.mark.parametrize("lsb, code", [(5.3, 27), (-5.3, 37), (0.3, 32), (-0.6, 33), (40.0, 0), (-40.0, 63)])
@@ -278,18 +272,305 @@ def test_model_with_a_reversed_step_misses_the_transistor_code(tmp_path):
     # a model whose DAC steps the wrong way drives the search to a range end, which the row must see.
     print("model search with the DAC step reversed against the typical transistor search")
     transistor = model.search_code((CASES / "model_trim_search_tt.log").read_text(), "search")
-    offset = 0.6 * LINEAR["STEP"]
     right = model_search(tmp_path / "right", 0.6)
-    (tmp_path / "reversed").mkdir()
-    reversed_step = model.model_trim(tmp_path / "reversed", {**LINEAR, "VOS": offset, "STEP": -LINEAR["STEP"],
-                                                             "HALF": -LINEAR["HALF"]})
-    assert model.trim_figures(right, transistor)["trim_code_difference"] <= 1
-    assert model.trim_figures(reversed_step, transistor)["trim_code_difference"] > 1
+    reversed_step = model_search(tmp_path / "reversed", 0.6, STEP=-LINEAR["STEP"], HALF=-LINEAR["HALF"])
+    assert model.trim_figures([0.0], [right], [(transistor, 0.4)])["trim_code_difference"] <= 1
+    assert model.trim_figures([0.0], [reversed_step], [(transistor, 0.4)])["trim_code_difference"] > 1
 
 
 def test_model_search_without_the_half_step_truncates(tmp_path):
     assert model_search(tmp_path, -5.3, HALF=0.0) == 37
     assert model_search(tmp_path / "second", -5.7, HALF=0.0) == 37
+
+
+# injected offsets
+def test_injected_offsets_sit_mid_step():
+    # With VOS 0.3 mV and an exact half step, 58 needs -(0.3 - 0.35 + 0.7 * 26.5) = -18.5 mV, and the
+    # trimmed offset at every target lies half a step below zero.
+    found = {**LINEAR, "VOS": 0.3e-3}
+    offsets = model.injected_offsets(found)
+    assert offsets[0] == 0.0
+    assert offsets[1] == pytest.approx(-18.5e-3)
+    assert len(offsets) == len(model.TARGETS) + 1
+    for code, offset in zip(model.TARGETS, offsets[1:]):
+        trimmed = found["VOS"] + offset + found["STEP"] * (code - 32) + found["HALF"]
+        assert trimmed == pytest.approx(-found["STEP"] / 2, abs=1e-12)
+
+
+def test_injected_offsets_spread_over_both_signs():
+    offsets = model.injected_offsets({**LINEAR, "VOS": 0.3e-3})[1:]
+    assert min(offsets) < -15e-3
+    assert max(offsets) > 15e-3
+
+
+def test_injected_offsets_without_a_step_fail():
+    with pytest.raises(MeasureError):
+        model.injected_offsets({"VOS": 0.0, "HALF": 0.0})
+    with pytest.raises(MeasureError):
+        model.injected_offsets({"VOS": 0.0, "STEP": 0.0, "HALF": 0.0})
+
+
+# decision levels
+def linear_level(code, trip, step=0.7e-3, offset=0.05e-3, hysteresis=0.01e-3):
+    """Level of a linear DAC, with the rising trip's a little above the falling trip's."""
+    return -(offset + step * (code - 32)) + (hysteresis if trip else 0.0)
+
+
+def levels_table(level=linear_level, vdd=3.3, skip=None, ramp=True):
+    """Rows as the sweep writes them, a ramp row 0.1 mV off before each settled row."""
+    rows = ["v-sweep v(code) v(select) v(out) level " + " ".join(f"v(d{bit})" for bit in range(6))]
+    point = 0
+    for code in range(64):
+        first = code % 2
+        lines = [vdd * (code >> bit & 1) for bit in range(6)]
+        shares = (0.5, 1.0) if ramp else (1.0,)
+        for trip in (first, 1 - first):
+            if (code, trip) == skip:
+                continue
+            for share in shares:
+                value = level(code, trip) + (1 - share) * 0.2e-3
+                shown = [line * share for line in lines]
+                rows.append(" ".join(f"{number:.9e}" for number in [point, code, trip, 1.2, value] + shown))
+                point += 1
+    return "\n".join(rows) + "\n"
+
+
+def test_levels_of_a_linear_dac_read_back_at_both_trips():
+    levels = model.decision_levels(read_table(levels_table()), 3.3)
+    assert levels[0][32] == pytest.approx(-0.05e-3)
+    assert levels[1][32] == pytest.approx(-0.04e-3)
+    assert levels[0][0] - levels[0][63] == pytest.approx(63 * 0.7e-3)
+
+
+def test_levels_take_the_settled_row_after_the_ramp():
+    # The ramp rows lie 0.1 mV off and come first, so only the last row of each trip counts.
+    levels = model.decision_levels(read_table(levels_table()), 3.3)
+    assert levels[0][5] == pytest.approx(linear_level(5, 0))
+    assert levels[1][6] == pytest.approx(linear_level(6, 1))
+
+
+def test_rows_between_the_trips_are_passed_over():
+    rows = levels_table(ramp=False).rstrip("\n").split("\n")
+    rows.insert(5, " ".join(f"{number:.9e}" for number in [99, 2, 0.5, 1.2, 0.05, 0, 3.3, 0, 0, 0, 0]))
+    levels = model.decision_levels(read_table("\n".join(rows) + "\n"), 3.3)
+    assert levels[0][2] == pytest.approx(linear_level(2, 0))
+    assert levels[1][2] == pytest.approx(linear_level(2, 1))
+
+
+def test_levels_with_a_code_missing_fail():
+    with pytest.raises(MeasureError, match="code 17"):
+        model.decision_levels(read_table(levels_table(skip=(17, 1))), 3.3)
+
+
+def test_levels_with_a_dac_line_off_the_code_fail():
+    # A swapped pair of bits shows in the DAC lines of the settled rows.
+    table = read_table(levels_table(ramp=False))
+    table["v(d0)"], table["v(d1)"] = table["v(d1)"], table["v(d0)"]
+    with pytest.raises(MeasureError, match="DAC line"):
+        model.decision_levels(table, 3.3)
+
+
+def test_levels_beyond_the_holding_range_fail():
+    with pytest.raises(MeasureError, match="holding range"):
+        model.decision_levels(read_table(levels_table(level=lambda code, trip: 0.5 if code == 9 else 0.0)), 3.3)
+
+
+def test_levels_without_the_level_column_fail():
+    table = read_table(levels_table())
+    del table["level"]
+    with pytest.raises(MeasureError):
+        model.decision_levels(table, 3.3)
+
+
+def test_levels_at_a_fractional_code_fail():
+    table = read_table(levels_table())
+    table["v(code)"][3] = 0.5
+    with pytest.raises(MeasureError):
+        model.decision_levels(table, 3.3)
+
+
+# transistor search
+LINEAR_LEVELS = {trip: [linear_level(code, trip) for code in range(64)] for trip in (0, 1)}
+
+
+@pytest.mark.parametrize("lsb, code", [(5.3, 27), (-5.3, 37), (0.3, 32), (-0.6, 33), (40.0, 0), (-40.0, 63)])
+def test_transistor_search_rounds_as_the_model_does(lsb, code):
+    # The levels stand for VOS 0.4 mV and the half step, so the model's offset of lsb steps is an
+    # injected offset of lsb steps less 0.4 mV.
+    offset = lsb * 0.7e-3 - 0.4e-3
+    found, trials = model.transistor_search(LINEAR_LEVELS, offset)
+    assert found == code
+    assert trials[0][0] == 32
+
+
+def test_transistor_search_follows_the_trip_in_force():
+    # 5 uV above code 32's falling level is below its rising one, which applies to the first trial.
+    offset = linear_level(32, 0) + 5e-6
+    code, trials = model.transistor_search(LINEAR_LEVELS, offset)
+    assert trials[0][1:] == (1, linear_level(32, 1), 0)
+    assert code == 32
+
+    # 5 uV above code 33's falling level reads high after the high decision at 34.
+    offset = linear_level(33, 0) + 5e-6
+    code, trials = model.transistor_search(LINEAR_LEVELS, offset)
+    assert [trial[0] for trial in trials] == [32, 48, 40, 36, 34, 33]
+    assert trials[-1][1:] == (0, linear_level(33, 0), 1)
+    assert code == 32
+
+    # 5 uV above code 35's falling level reads low after the low decision at 34.
+    offset = linear_level(35, 0) + 5e-6
+    code, trials = model.transistor_search(LINEAR_LEVELS, offset)
+    assert [trial[0] for trial in trials] == [32, 48, 40, 36, 34, 35]
+    assert [trial[3] for trial in trials] == [0, 1, 1, 1, 0, 0]
+    assert trials[-1][1:] == (1, linear_level(35, 1), 0)
+    assert code == 35
+
+
+def test_transistor_search_of_the_typical_table():
+    # Decision levels of the extracted core at tt and the offsets from that run's block parameters.
+    print("transistor searches on the typical table of decision levels")
+    levels = model.decision_levels(read_table((CASES / "model_trim_levels_tt.txt").read_text()), 3.3)
+    found = tt_parameters()
+    codes, residuals = [], []
+    for offset in model.injected_offsets(found):
+        code, trials = model.transistor_search(levels, offset)
+        codes.append(code)
+        residuals.append(model.residual(levels, trials, offset, code))
+    assert codes == [31] + list(model.TARGETS)
+    assert residuals[0] == pytest.approx(0.103, abs=0.005)
+    assert all(0.4 < steps <= 0.5 for steps in residuals[1:])
+
+
+# residual
+def test_residual_in_the_middle_of_a_step():
+    offset = (linear_level(40, 1) + linear_level(41, 1)) / 2
+    code, trials = model.transistor_search(LINEAR_LEVELS, offset)
+    assert code == 40
+    assert model.residual(LINEAR_LEVELS, trials, offset, code) == pytest.approx(0.5, abs=0.02)
+
+
+@pytest.mark.parametrize("share, expected", [(0.1, 0.1), (0.9, 0.1), (0.3, 0.3), (0.7, 0.3)])
+def test_residual_near_either_decision(share, expected):
+    # One trip for every trial, so that the step is exactly 0.7 mV.
+    levels = {0: LINEAR_LEVELS[0], 1: LINEAR_LEVELS[0]}
+    lower, upper = levels[0][21], levels[0][20]
+    offset = lower + share * (upper - lower)
+    code, trials = model.transistor_search(levels, offset)
+    assert code == 20
+    assert model.residual(levels, trials, offset, code) == pytest.approx(expected)
+
+
+def test_residual_at_the_range_ends_uses_the_next_step():
+    levels = {0: LINEAR_LEVELS[0], 1: LINEAR_LEVELS[0]}
+    top = levels[0][1] + 0.35e-3
+    code, trials = model.transistor_search(levels, top)
+    assert code == 0
+    assert model.residual(levels, trials, top, code) == pytest.approx(0.5)
+    bottom = levels[0][63] - 2.1e-3
+    code, trials = model.transistor_search(levels, bottom)
+    assert code == 63
+    assert model.residual(levels, trials, bottom, code) == pytest.approx(3.0)
+
+
+def test_residual_without_the_trial_above_fails():
+    offset = (linear_level(40, 1) + linear_level(41, 1)) / 2
+    code, trials = model.transistor_search(LINEAR_LEVELS, offset)
+    with pytest.raises(MeasureError, match="never tried"):
+        model.residual(LINEAR_LEVELS, [trial for trial in trials if trial[0] != 41], offset, code)
+
+
+def test_residual_of_levels_out_of_order_fails():
+    offset = (linear_level(40, 1) + linear_level(41, 1)) / 2
+    code, trials = model.transistor_search(LINEAR_LEVELS, offset)
+    swapped = [(trial, trip, -level, decision) for trial, trip, level, decision in trials]
+    with pytest.raises(MeasureError):
+        model.residual(LINEAR_LEVELS, swapped, offset, code)
+
+
+# trim figures
+def test_code_difference_in_both_orders():
+    assert model.trim_figures([0.0], [30], [(33, 0.4)])["trim_code_difference"] == 3
+    assert model.trim_figures([0.0], [33], [(30, 0.4)])["trim_code_difference"] == 3
+    assert model.trim_figures([0.0], [33], [(30, 0.4)])["trim_code_model"] == 33
+
+
+def test_worst_difference_over_the_offsets_in_both_orders():
+    offsets = [0.0, -5e-3, 5e-3]
+    searches = [(31, 0.1), (39, 0.45), (24, 0.45)]
+    assert model.trim_figures(offsets, [31, 41, 24], searches)["trim_code_difference"] == 2
+    assert model.trim_figures(offsets, [31, 39, 26], searches)["trim_code_difference"] == 2
+    figures = model.trim_figures(offsets, [31, 41, 24], searches)
+    assert figures["trim1_offset_mv"] == pytest.approx(-5.0)
+    assert figures["trim2_code_transistor"] == 24
+    assert figures["trim2_residual_steps"] == pytest.approx(0.45)
+
+
+def test_one_code_apart_counts_only_away_from_a_decision():
+    offsets = [0.0, -5e-3, 5e-3]
+    near = model.trim_figures(offsets, [32, 39, 24], [(31, 0.05), (39, 0.45), (24, 0.45)])
+    assert near["trim_code_difference"] == 1
+    assert near["trim_differences_off_decision"] == 0
+    clear = model.trim_figures(offsets, [32, 40, 23], [(31, 0.05), (39, 0.45), (24, 0.11)])
+    assert clear["trim_code_difference"] == 1
+    assert clear["trim_differences_off_decision"] == 2
+
+
+def test_trim_figures_with_a_search_missing_fail():
+    with pytest.raises(MeasureError):
+        model.trim_figures([0.0, 1e-3], [31, 30], [(31, 0.1)])
+
+
+# the model's searches against the typical transistors
+def tt_parameters():
+    found = {}
+    for line in (CASES / "model_parameters_tt.svh").read_text().splitlines():
+        name, value = line.removeprefix("localparam real P_").rstrip(";").split(" = ")
+        found[name] = float(value)
+    return found
+
+
+def compare_with_typical_table(tmp_path, **changes):
+    os.chdir(ROOT)
+    tmp_path.mkdir(parents=True, exist_ok=True)
+    found = tt_parameters()
+    offsets = model.injected_offsets(found)
+    levels = model.decision_levels(read_table((CASES / "model_trim_levels_tt.txt").read_text()), 3.3)
+    searches = []
+    for offset in offsets:
+        code, trials = model.transistor_search(levels, offset)
+        searches.append((code, model.residual(levels, trials, offset, code)))
+    codes = model.model_trim(tmp_path, {**found, **changes}, offsets)
+    print(f"model codes {codes}, transistor codes {[code for code, _ in searches]}")
+    return model.trim_figures(offsets, codes, searches)
+
+
+def test_typical_model_matches_the_typical_transistors(tmp_path):
+    figures = compare_with_typical_table(tmp_path)
+    assert figures["trim_code_difference"] == 0
+    assert figures["trim_differences_off_decision"] == 0
+
+
+def test_model_with_a_doubled_step_fails_the_comparison(tmp_path):
+    # Twice the step takes every target about halfway back to 100000, 13 codes short at 58.
+    found = tt_parameters()
+    figures = compare_with_typical_table(tmp_path, STEP=2 * found["STEP"], HALF=2 * found["HALF"])
+    assert figures["trim_code_difference"] > 10
+    assert figures["trim_differences_off_decision"] >= 4
+
+
+def test_model_without_its_half_step_fails_the_comparison(tmp_path):
+    # Each target's trial follows a high decision, which the model keeps on its decision level.
+    figures = compare_with_typical_table(tmp_path, HALF=0.0)
+    assert figures["trim_code_difference"] == 1
+    assert figures["trim_differences_off_decision"] == len(model.TARGETS)
+
+
+def test_model_searches_printed_out_of_order_fail():
+    text = "model_search_offset_v = 0.001\nmodel_search_offset_v = 0\n"
+    with pytest.raises(MeasureError, match="search 1"):
+        model.split_searches(text, "model_search", [0.0, 0.001])
+    with pytest.raises(MeasureError, match="2 searches for 3"):
+        model.split_searches(text, "model_search", [0.0, 0.001, 0.002])
 
 
 # unity-gain frequency

@@ -42,6 +42,11 @@ def slow_logic(start=70e-6, bump=None):
     return power_up(1e-6, 0.5e-6, logic_ramp=100e-6, start=start, end=131e-6, bump=bump)
 
 
+def vdd_first(start=30.5e-6, bump=None):
+    """vdd up at 11 us, vdd_logic from 18 us, as the bench's first run."""
+    return power_up(1e-6, 0.5e-6, logic_at=18e-6, start=start, bump=bump)
+
+
 def test_current_sets_the_time():
     settle, current = startup.order_settling(power_up(1e-6, 0.5e-6))
     # The last supply reaches 90 % at 20 us, and the current enters 1 % at 20.5 us + ln(100) us.
@@ -71,8 +76,8 @@ def test_slow_logic_that_never_starts_fails():
 
 
 def test_worst_order_in_every_position():
-    # Three runs settling 3, 5 and 9 us late after the 90 % point, each in every position.
-    runs = [slow_logic(start=(101 + late) * 1e-6) for late in (3, 5, 9)]
+    # Two runs settling 3 and 9 us late after the 90 % point, each in both positions.
+    runs = [slow_logic(start=(101 + late) * 1e-6) for late in (3, 9)]
     for order in itertools.permutations(runs):
         figures = startup.startup(dict(zip(startup.ORDERS, order)))
         assert figures["settle_us"] == pytest.approx(9 + math.log(100), rel=0.01)
@@ -80,16 +85,28 @@ def test_worst_order_in_every_position():
             3 + math.log(100), rel=0.01)
 
 
+def test_vdd_first_run_settles_from_the_logic_ramp():
+    # vdd_logic reaches 90 % at 27 us; the macro starts at 30.5 us.
+    settle, _ = startup.order_settling(vdd_first())
+    assert settle == pytest.approx(3.5e-6 + 1e-6 * math.log(100), rel=0.01)
+
+
 def test_absent_current_seen_below_the_level():
-    # vdd is up at 11 us and vdd_logic passes 0.3 V at 36 us; a 2 uA pulse at 20 us lies inside.
-    columns = slow_logic(bump=(20e-6, 21e-6, 2e-6))
+    # vdd is at 90 % at 10 us and vdd_logic passes 0.3 V at 20.5 us; a 2 uA pulse at 16 us lies inside.
+    columns = vdd_first(bump=(16e-6, 17e-6, 2e-6))
     assert startup.absent_current(columns) == pytest.approx(2e-6)
 
 
 def test_absent_current_ignores_the_logic_ramp_above_the_level():
-    # A pulse at 40 us comes after vdd_logic has passed 0.3 V.
-    columns = slow_logic(bump=(40e-6, 41e-6, 5e-6))
+    # A pulse at 22 us comes after vdd_logic has passed 0.3 V.
+    columns = vdd_first(bump=(22e-6, 23e-6, 5e-6))
     assert startup.absent_current(columns) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_absent_current_read_from_the_vdd_first_run():
+    figures = startup.startup({"vdd_first": vdd_first(bump=(16e-6, 17e-6, 2e-6)),
+                               "logic_first": power_up(1e-6, 0.5e-6, vdd_at=11e-6, logic_at=1e-6)})
+    assert figures["idd_logic_absent_ua"] == pytest.approx(2.0)
 
 
 def test_absent_current_needs_the_window():
@@ -97,9 +114,9 @@ def test_absent_current_needs_the_window():
         startup.absent_current(power_up(1e-6, 0.5e-6, vdd_at=11e-6, logic_at=1e-6))
 
 
-def test_missing_slow_run_fails():
+def test_missing_vdd_first_run_fails():
     with pytest.raises(MeasureError):
-        startup.startup({"vdd_first": power_up(1e-6, 0.5e-6)})
+        startup.startup({"logic_first": power_up(1e-6, 0.5e-6, vdd_at=11e-6, logic_at=1e-6)})
 
 
 def test_dead_bias_fails():

@@ -1,0 +1,17 @@
+localparam real P_GM = 0.00097586163;
+localparam real P_ROUT = 13548048.2;
+localparam real P_COUT = 9.45368389e-14;
+localparam real P_A_FAST = 0.735;
+localparam real P_TAU_D = 6.86386137e-08;
+localparam real P_TAU2 = 3.99779142e-09;
+localparam real P_ISOURCE = 0.000114975434;
+localparam real P_ISINK = 0.000114234688;
+localparam real P_VOUT0 = 1.2;
+localparam real P_VOS = 0.000450473568;
+localparam real P_STEP = 0.000736486235;
+localparam real P_HALF = -0.000366684249;
+localparam real P_RPAD_SW = 50.2454258;
+localparam real P_VTRIP_UP = 1.31487975;
+localparam real P_VTRIP_DN = 1.16096962;
+localparam real P_VCM = 1.1992657;
+localparam real P_VDD = 3.3;

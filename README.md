@@ -198,7 +198,8 @@ sign-off tool `signoff`, which judges every figure against the specification. On
 `signoff/pending`.
 
 Set up and run the main job, the whole circuit at the typical corner with the control logic trimming it and
-the four channels tracked to the pad:
+the four channels tracked to the pad. It ends with a table of each channel's tracking error against the
+limit and names the files that hold every figure of the run:
 
     make demo
 
@@ -210,7 +211,7 @@ Other targets:
 
 | Command | What it does |
 |---|---|
-| `make sim BENCH=loop CORNER=ss_hot` | one bench at one corner (benches: gain loop noise dac trim settle supply function startup drift model sar sar_reset flow; corners: tt ss_cold ss_hot ff_hot) |
+| `make sim BENCH=loop CORNER=ss_hot` | one bench at one corner (benches: gain loop noise dac trim settle supply function startup ramp drift model sar sar_reset flow; corners: tt ss_cold ss_hot ff_hot) |
 | `make flow` | the control logic through the OpenROAD flow, with its slack at both corners and its violations |
 | `make plots` | the datasheet's plots in doc/plots from the runs of the last `signoff run` in build/signoff |
 | `make datasheet RUN="label"` | the datasheet's generated tables from the same run, labelled with RUN |
