@@ -230,11 +230,41 @@ registers hold.
 
 A power-management chip may remove vdd_logic while vdd stays up, also in the middle of a search. The
 level shifters would then keep their last state, so a detector in the vdd domain (pumob_logic_ok)
-resets all twelve of them to off while vdd_logic is below about 0.6 V, with hysteresis. The bias, the
-OTA, the trim DAC, the Schmitt inverter and vcm then lose their current, every switch opens and the
-pad is released. The detector's load is the only current that the macro draws from vdd while disabled.
-When vdd_logic returns, every shifter starts from off and the macro follows en, trim_mode and sel as in
-the table above.
+resets all twelve of them to off while vdd_logic is below its falling trip, with hysteresis. The bias,
+the OTA, the trim DAC, the Schmitt inverter and vcm then lose their current, every switch opens and
+the pad is released. The detector's load is the only current that the macro draws from vdd while
+disabled. When vdd_logic returns, every shifter starts from off and the macro follows en, trim_mode
+and sel as in the table above.
+
+The detector releases the shifters at its rising trip, and every shifter whose input is high then
+flips within tens of ns, so the macro passes from off to on with no half-level gates however slowly
+vdd_logic rises or wherever it stops. Each shifter's latch draws its pull-up current through a long
+PMOS head whose gate is on vdd_logic, the same device as the detector's load, with a small MIM
+reservoir that feeds its edges. The current that a set device must beat therefore tracks the
+detector's trip, and a shifter on its own would flip 80 to 190 mV of vdd_logic below the rising trip
+at every corner, including slow NMOS with fast PMOS at -40 C and 3.6 V. The rising trip stays below
+1.0 V, so the macro starts at the 1.08 V minimum of vdd_logic with margin.
+
+The ramp bench shows this on the detector and the twelve shifters, wired to their reset as in the macro,
+with each input from a kit buffer on vdd_logic in the pattern of trim mode at code 111111. vdd_logic
+rises at 10.8 mV/us from 0.55 V, parks 3 us at 0.65, 0.75, 0.85 and 0.95 V, holds at the corner's
+value and falls to zero at 43.2 mV/us. The table gives its figures at the four corners above and over
+20 mismatch samples at sf and ss, -40 C, 3.6 V (signoff/pumob_ramp.toml). The release to the last flip
+is the rise of vdd_logic from logic_ok's rising edge to the last high shifter output passing 90 % of
+vdd, and the longest half level is the longest time that any shifter output lies more than 10 % of
+vdd from both rails while logic_ok is high. The current near a trip is the vdd current while vdd_logic
+lies within 20 mV of that trip, on its own ramp. Its peak lasts a few ns and is mostly the charge that
+the twelve outputs and their loads take as they switch. The average is the detector's crowbar while
+vdd_logic lingers there.
+
+.. include:: datasheet_detector.rst
+
+Note that the half levels and the average current near the falling trip depend on the bench's time
+step. With the 50 ns steps of the sign-off run, the high shifters of some runs turn over 20 to 60 ns
+before logic_ok falls, which is where the longest half levels and the averages above 10 uA come from.
+Rerun with 10 ns steps, the tt run gives 3.2 ns and 2.8 uA, and the worst sample (sf, -40 C, 3.6 V,
+sample 13) 3.0 ns and 3.4 uA. The rising trip, the release and the window do not change with the
+step. The design notes say what was tried.
 
 Every change between modes and channels is break-before-make, and the interlocks are in the analog
 switch drivers. Each switch closes only once the level-shifted gate of the switch it conflicts with is
@@ -294,7 +324,9 @@ and, for the offset rows, over 20 mismatch samples (10 for the drift). Min and M
 greatest values of the row over its corners, supply points and samples. Typ is the value at tt. Where
 the tt corner has several points (both supply ends or mismatch samples), Typ is their mean and is
 marked so, and for trim_range it is the mean untrimmed offset at tt. The limit is the specification's,
-and a stretch row is printed but gates nothing.
+and a stretch row is printed but gates nothing. The last three rows are the ramp rows again, from
+signoff/pumob_ramp.toml over 20 mismatch samples at each of sf and ss at -40 C and 3.6 V, which hold
+no tt corner.
 
 Every bench of the sign-off run simulates the capacitance-only Magic extraction of pumob_core, with the
 fingers of each device merged into one instance and the shorted dummies left out, and the other blocks
@@ -331,16 +363,16 @@ The same CI run printed the figures below at tt, with their range over the four 
      - 118.2 (ss_cold) to 223.1 uA (ff_hot)
      - supply
    * - Supply current while disabled, both supplies
-     - 0.145 uA
-     - 0.088 (ss_hot) to 0.324 uA (ff_hot)
+     - 0.149 uA
+     - 0.091 (ss_hot) to 0.328 uA (ff_hot)
      - supply
    * - Supply current with vdd_logic removed, settled, normal and trim mode
-     - 0.0048 and 0.0055 uA
-     - worst 0.023 uA (ff_hot)
+     - 0.0087 and 0.0094 uA
+     - worst 0.027 uA (ff_hot)
      - supply
    * - Time sw_pad stays closed from the start of a 1 us fall of vdd_logic, normal mode
-     - 567 ns
-     - 436 (ss_cold) to 695 ns (ff_hot)
+     - 613 ns
+     - 486 (ss_cold) to 740 ns (ff_hot)
      - supply
    * - Time sw_pad's gate is on while disabled and in trim mode
      - 0 ns
@@ -360,7 +392,7 @@ The same CI run printed the figures below at tt, with their range over the four 
      - function
    * - Kick at a 100 kohm channel when the mux closes onto it
      - 166 mV
-     - 162 (ss_hot) to 167 mV (ff_hot)
+     - 162 (ss_hot) to 166 mV (ff_hot)
      - function
    * - Tracking error of channels 0 to 3 after trim
      - 0.22, 0.26, 0.30, 0.32 mV
@@ -376,17 +408,17 @@ Plots
 .. figure:: plots/loop_gain.png
 
    Loop gain and phase of the follower with the pad load, at codes 000000, 100000 and 111111 and
-   inputs of 0.5, 1.2 and 1.8 V. Loop bench at tt, CI run on a clean clone of 10a34c6, 2026-12-26.
+   inputs of 0.5, 1.2 and 1.8 V. Loop bench at tt, CI run on a clean clone of d03d2ea, 2026-12-26.
 
 .. figure:: plots/noise_spectrum.png
 
    Input-referred noise of the follower (.noise estimate) from 1 kHz to 10 MHz at code 100000 and
-   1.2 V in. Noise bench at tt, CI run on a clean clone of 10a34c6, 2026-12-26.
+   1.2 V in. Noise bench at tt, CI run on a clean clone of d03d2ea, 2026-12-26.
 
 .. figure:: plots/trim_offsets.png
 
    Untrimmed offset at code 100000 and signed offset after the search, for each of the 20 mismatch
-   samples at tt, ss_hot and ff_hot, each at 3.0 and 3.6 V and 27 C. Trim bench, CI run on a clean clone of 10a34c6, 2026-12-26.
+   samples at tt, ss_hot and ff_hot, each at 3.0 and 3.6 V and 27 C. Trim bench, CI run on a clean clone of d03d2ea, 2026-12-26.
 
 .. figure:: pumob_core_layout.png
 
@@ -501,7 +533,7 @@ and the second pole, times the impedance of its output node with sw_pad and the 
 .. figure:: plots/model_step.png
 
    Pad voltage for the settle bench's rising step on the transistors and on the model. Model bench at
-   tt, CI run on a clean clone of 10a34c6, 2026-12-26.
+   tt, CI run on a clean clone of d03d2ea, 2026-12-26.
 
 Control logic verification
 --------------------------

@@ -171,6 +171,44 @@ Detector's crowbar at its trip
    111 uA, most of it the charge of the reset line, and the average to 0.6 to 1.9 uA. The reset line's
    fall in a 1 us removal of vdd_logic moved from 690 to 734 ns at ff_hot.
 
+Longer head failed the trim run's operating point
+   A 0.3/100 um head would have put the shifter's own flip 41 to 120 mV below the detector's falling
+   trip, so that a released shifter could never hold the wrong state. With it the trim run's operating
+   point at tt failed gmin and source stepping, and the transient operating point had not finished
+   after 16 minutes. The head stays 0.3/20 um, where a high shifter's latch can still hold either
+   state in a band of up to about 20 mV just above the falling trip.
+
+Ramp bench put latches in their other state
+   With 100 ns maximum steps the ramp bench failed ramp_stuck in 2 of 20 mismatch runs at ss, -40 C,
+   3.6 V (112 and 126 ns). In one accepted step of 9.6 ns, just above the falling trip, the latches of
+   four high shifters landed in their other stable state while nothing in the circuit moved, and they
+   drew 0.5 mA until logic_ok reset them. Rerun with 20 and 50 ns steps, the same sample kept every
+   latch. The bench now takes 50 ns steps and falls at 43.2 mV/us. This is not resolved: in the
+   clean-clone CI run of d03d2ea the high shifters of some runs still turned over 20 to 60 ns before
+   logic_ok fell (59.6 ns at sf, -40 C, 3.6 V, sample 13, and 19.0 ns at tt), with up to 64 uA on
+   average within 20 mV of the falling trip. Rerun with 10 ns steps throughout, that sample gave
+   3.0 ns and 3.4 uA and the tt run 3.2 ns and 2.8 uA, with every other figure unchanged. A train of
+   breakpoints every 20 or 10 ns from 0.78 to 0.46 V of the fall did not help, so the state that turns
+   over is set before the fall reaches the trip. 10 ns steps throughout take 35 to 38 CPU s a run
+   against about 15 s, about 1,000 CPU s more over the 48 ramp runs of a sign-off. The rows pass with
+   the artifact (at most 60 ns against 100 ns), and the falling-trip figures of the datasheet are
+   marked as step-dependent. The item is listed in signoff/pending.
+
+Ramp bench stopped on a kit buffer
+   With 200 ns steps 3 of 20 mismatch runs at sf, -40 C, 3.6 V stopped with a too-small timestep on a
+   kit buffer as the detector tripped. 10 fF of input route on each buffer output, about 100 um,
+   brought that to 2 of 40, and 100 ns steps to none in 120 runs. With 50 ns steps one of 40 runs at
+   ss, -40 C, 3.6 V stopped again on the en buffer's inner node as the shifters flipped at the release.
+   That sample passed with a charge tolerance of 1e-15 C, with 30 fF of route and with trtol 1, and the
+   bench takes 1e-15 C, as the trim run does. All 40 runs then passed (signoff run of
+   signoff/pumob_ramp.toml on commit d03d2ea's tree, 657 CPU s).
+
+Model trim sweep forced fresh operating points
+   The transistors' side of the model bench's trim comparison sweeps all 64 codes with the output
+   held at each Schmitt trip. With three points per code the sweep's extrapolation guessed badly, and
+   at ff_hot nearly every code needed a fresh operating point (77,000 iterations, 168 s). Six points
+   that ramp the DAC lines between codes bring it to 3,320 to 4,220 iterations per corner.
+
 Supply and startup benches stopped on the new ramps
    The supply bench stopped with a too-small time step on kit buffer nodes during the 1 us fall of
    vdd_logic, with 100 to 200 ns steps on the ramp. Each ramp now has a point every 50 ns. The slow

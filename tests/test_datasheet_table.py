@@ -57,7 +57,8 @@ trip_fall_v = 0.61
 window_mv = {window}
 stuck_ns = 3.2
 idd_trip_peak_ua = 940
-idd_trip_avg_ua = 2.5
+idd_trip_rise_avg_ua = 2.5
+idd_trip_fall_avg_ua = 1.5
 idd_on_ua = 0.000141
 """
 
@@ -219,7 +220,7 @@ def test_detector_table_keeps_each_corner_and_the_sample_range(tmp_path):
     lay_out_ramps(tmp_path, ["tt"])
     lay_out_ramps(tmp_path / "skewed", ["cold"], samples=(1, 2, 3))
     text = datasheet_table.detector_table([(tmp_path, "tt"), (tmp_path / "skewed", "cold")], "case run")
-    assert "   * - tt\n     - 0.72\n     - 0.61\n     - 0.2\n     - 3.2\n     - 940\n     - 2.5\n     - 0.141\n" in text
+    assert "   * - tt\n     - 0.72\n     - 0.61\n     - 0.2\n     - 3.2\n     - 940\n     - 2.5\n     - 1.5\n     - 0.141\n" in text
     assert "   * - cold, 4 runs\n     - 0.72 to 0.75\n     - 0.61\n     - 0.2 to 3.2\n" in text
 
 

@@ -21,8 +21,8 @@ BLOCK_BENCHES = {
     "pumob_trim_dac": ["dac"],
     "pumob_mux": ["loop", "settle"],
     "pumob_switches": ["loop", "settle"],
-    "pumob_level_up": ["supply"],
-    "pumob_logic_ok": ["supply", "startup"],
+    "pumob_level_up": ["ramp", "supply"],
+    "pumob_logic_ok": ["ramp", "supply", "startup"],
     "pumob_schmitt": ["trim"],
 }
 BENCHES = list(dict.fromkeys(sum(BLOCK_BENCHES.values(), [])))

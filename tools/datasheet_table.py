@@ -366,15 +366,16 @@ def detector_table(corners, run):
     corners is a list of (spec folder, corner name) in the order of the table.
     """
     figures = [("trip_rise_v", 1.0), ("trip_fall_v", 1.0), ("window_mv", 1.0), ("stuck_ns", 1.0),
-               ("idd_trip_peak_ua", 1.0), ("idd_trip_avg_ua", 1.0), ("idd_on_ua", 1e3)]
+               ("idd_trip_peak_ua", 1.0), ("idd_trip_rise_avg_ua", 1.0), ("idd_trip_fall_avg_ua", 1.0),
+               ("idd_on_ua", 1e3)]
     rows = []
     for folder, corner in corners:
         runs = ramp_runs(folder, corner)
         label = corner if len(runs) == 1 else f"{corner}, {len(runs)} runs"
         rows.append([label] + [spread(runs, name, scale) for name, scale in figures])
     head = ["Corner", "Rising trip (V)", "Falling trip (V)", "Release to last flip (mV)",
-            "Longest half level (ns)", "Peak current near a trip (uA)", "Average current near a trip (uA)",
-            "Current with vdd_logic up (nA)"]
+            "Longest half level (ns)", "Peak current near a trip (uA)", "Average current near the rising trip (uA)",
+            "Average current near the falling trip (uA)", "Current with vdd_logic up (nA)"]
     sources = sorted({Path(folder).as_posix() for folder, _ in corners})
     return "\n".join([HEADER, "", f"Run: {run} (ramp bench, {' and '.join(sources)}).", ""]
                      + list_table(head, rows)) + "\n"

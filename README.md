@@ -33,8 +33,8 @@ the OTA's offset is nulled. The analog side runs from 3.0 to 3.6 V and the logic
 | pumob_mux | spice/pumob_mux.spice | Four hv transmission gates with break-before-make |
 | pumob_switches | spice/pumob_switches.spice | sw_fb, sw_cm_p, sw_cm_n and sw_pad with interlocked drivers |
 | pumob_schmitt | spice/pumob_schmitt.spice | Ratioed Schmitt inverter on the OTA output, powered in trim mode only, with a level-down stage |
-| pumob_level_up | spice/pumob_level_up.spice | vdd_logic to vdd level shifter with a reset input, twelve instances |
-| pumob_logic_ok | spice/pumob_logic_ok.spice | vdd-domain detector of vdd_logic, resets every level shifter while vdd_logic is absent |
+| pumob_level_up | spice/pumob_level_up.spice | vdd_logic to vdd level shifter with a reset input and a current-limited latch supply, twelve instances |
+| pumob_logic_ok | spice/pumob_logic_ok.spice | vdd-domain detector of vdd_logic, resets every level shifter while vdd_logic is absent and releases them where every one flips at once |
 | pumob_core | spice/pumob_core.spice, layout/pumob_core.tcl | OTA with its trim DAC, the drawn block |
 | pumob_analog | spice/pumob_analog.spice | Analog top level |
 | pumob_ctrl | rtl/pumob_ctrl.sv | Mode decode, SAR search and code mux in SystemVerilog |
@@ -102,19 +102,21 @@ over corners and mismatch, and the reasons for the OTA's sizes.
 
 ## Results
 
-The figures come from the CI run of 2026-12-26 on a clean clone of commit 10a34c6 (`.ci/run`), whose
+The figures come from the CI run of 2026-12-26 on a clean clone of commit d03d2ea (`.ci/run`), whose
 `signoff run` simulated the extraction of the drawn core (pumob_core, capacitance only, fingers merged)
 and every other block from its SPICE schematic. Its verdicts were SIGNOFF PASS on signoff/pumob.toml,
-with all 27 rows met and the five planted faults caught (half-step cell, bias diode, late trim result,
-detector reset removed, sw_pad decoded from trim_b), and SIGNOFF PASS on signoff/pumob_core.toml with
-its layout fault caught. The run took 10,456 CPU seconds for signoff/pumob.toml and 255 for
-signoff/pumob_core.toml, 10,711 in all (178.5 CPU minutes) against a budget of 180. A later clean-clone
-CI run of commit 652e93f, which adds a test and changes only the `make cpu` target and a comment of
-.ci/run, gave the same verdicts with 10,325 CPU seconds (10,097 and 228). The typical column
-is the bench's tt run, and the worst column is the worst of its corners (tt, ss_cold, ss_hot and
-ff_hot, or for the trim rows tt, ss_hot and ff_hot each at 3.0 and 3.6 V and 27 C). The margin is the
-distance from the worst figure to the limit. The model and logic rows come from the real-number model
-and from Icarus and OpenROAD, not from a transistor netlist.
+with all 35 rows met and the seven planted faults caught (half-step cell, bias diode, late trim result,
+detector reset removed, channel 0 reset removed, landed shifter and release restored, sw_pad decoded from
+trim_b), SIGNOFF PASS on signoff/pumob_core.toml with its layout fault caught, and SIGNOFF PASS on
+signoff/pumob_ramp.toml, which holds the ramp rows over 20 mismatch samples at each of sf and ss at
+-40 C and 3.6 V. The typical column is the bench's tt run, and the worst column is the worst of its
+corners (tt, ss_cold, ss_hot and ff_hot, or for the trim rows tt, ss_hot and ff_hot each at 3.0 and
+3.6 V and 27 C). The margin is the distance from the worst figure to the limit. The model and logic
+rows come from the real-number model and from Icarus and OpenROAD, not from a transistor netlist.
+
+That run took 30,365 CPU seconds for signoff/pumob.toml, 398 for signoff/pumob_core.toml and 838 for
+signoff/pumob_ramp.toml, 31,601 in all, against the budget of 10,800 (180 CPU minutes). The budget is
+not met on this machine. CPU_REFERENCE
 
 | Row | Limit | Typical (tt) | Worst, where | Margin | Bench |
 |---|---|---|---|---|---|
@@ -123,20 +125,24 @@ and from Icarus and OpenROAD, not from a transistor netlist.
 | ugf | at least 4 MHz | 5.65 MHz | 4.80 MHz, ss_hot | 0.80 MHz | loop |
 | phase_margin | at least 55 deg | 77.6 deg | 77.2 deg, ss_cold | 22.2 deg | loop |
 | noise at 100 kHz (.noise estimate, mux and trim DAC included) | at most 35 nV/rtHz | 21.7 nV/rtHz | 27.8 nV/rtHz, ss_hot | 7.2 nV/rtHz | noise |
-| offset_trimmed, 20 mismatch samples | at most 1.0 mV | largest 0.36 mV | 0.36 mV, tt 3.6 V sample 4 | 0.64 mV | trim |
-| trim_range, mean plus and minus 3 sigma | within 20 mV | -2.2 to 3.0 mV | 3.0 mV, ff_hot 3.6 V | 17.0 mV | trim |
-| trim_reach_low and trim_reach_high (project rows) | at least 20 mV each way | 23.5 and 22.8 mV (3.0 V) | 23.2 and 22.5 mV, ss_hot 3.0 V | 2.5 mV | trim |
+| offset_trimmed, 20 mismatch samples | at most 1.0 mV | largest 0.38 mV | 0.39 mV, ff_hot 3.0 V sample 2 | 0.61 mV | trim |
+| trim_range, mean plus and minus 3 sigma | within 20 mV | -2.5 to 3.4 mV (3.0 V) | 3.5 mV, ff_hot 3.6 V | 16.5 mV | trim |
+| trim_reach_low and trim_reach_high (project rows) | at least 20 mV each way | 23.5 and 22.7 mV (3.0 V) | 23.2 and 22.5 mV, ss_hot 3.0 V | 2.5 mV | trim |
 | dac_half_step (project row) | 0.8 to 1.2 | 1.000 | 1.001, ff_hot | 0.2 | dac |
 | settling, 0.5 to 1.5 V step to 0.1 % | at most 3 us | 0.43 us | 0.52 us, ss_cold | 2.48 us | settle |
-| supply_current, both supplies | at most 300 uA | 148.9 uA (trim mode 160.3 uA, off 0.145 uA) | tt only | 151 uA | supply |
-| logic_lost_current (project row), vdd_logic removed in normal and trim mode | at most 1 uA | 0.0055 uA | 0.023 uA, ff_hot | 0.98 uA | supply |
-| logic_lost_pad (project row), sw_pad closed after vdd_logic starts to fall | at most 1000 ns | 567 ns | 695 ns, ff_hot | 305 ns | supply |
+| supply_current, both supplies | at most 300 uA | 148.9 uA (trim mode 160.3 uA, off 0.149 uA) | tt only | 151 uA | supply |
+| logic_lost_current (project row), vdd_logic removed in normal and trim mode | at most 1 uA | 0.0094 uA | 0.027 uA, ff_hot | 0.97 uA | supply |
+| logic_lost_outputs (project row), highest of the twelve shifter outputs after either loss | at most 10 % of vdd | 2.3e-7 % | 9.0e-6 %, ff_hot | 10 % | supply |
+| logic_lost_pad (project row), sw_pad closed after vdd_logic starts to fall | at most 1000 ns | 613 ns | 740 ns, ff_hot | 260 ns | supply |
 | pad_gate_released (project row), sw_pad's gate on while disabled and in trim mode | 0 ns | 0 ns | 0 ns at every corner | none below the limit | supply |
+| ramp_window (project row), release to the flip of the last high shifter | at most 10 mV | 0.14 mV | 0.30 mV, ss_hot; 0.20 mV, ss at -40 C and 3.6 V sample 13 | 9.7 mV | ramp |
+| ramp_release (project row), vdd_logic at the release | at most 1.0 V | 0.722 V | 0.774 V, ss_cold; 0.825 V, ss at -40 C and 3.6 V sample 17 | 0.175 V | ramp |
+| ramp_stuck (project row), longest half level of a shifter output while released | at most 100 ns | 19.0 ns | 19.0 ns, tt; 59.6 ns, sf at -40 C and 3.6 V sample 13 (see below) | 40 ns | ramp |
 | function_typical and function_corners | at most 2.5 mV | 0.32 mV (channels 0.22, 0.26, 0.30, 0.32 mV) | 0.43 mV, ss_hot | 2.07 mV | function |
 | pad_released (project row) | at most 1 uA | 4.5 pA | 147 pA, ff_hot | 1 uA | function |
-| startup, both supply orders and a 100 us vdd_logic ramp | at most 50 us | 1.17 us | 1.98 us, ss_cold | 48.0 us | startup |
+| startup, both supply orders | at most 50 us | 1.17 us | 1.25 us, ss_cold | 48.8 us | startup |
 | model_settling, model against transistors (model bench) | at most 15 % | 6.0 % (0.428 us transistors, 0.403 us model) | 6.4 %, ff_hot | 8.6 % | model |
-| model_trim_code (project row), model's search against the transistors' | at most 1 code | 0 (both 011111) | 0 at every corner | 1 code | model |
+| model_trim_code and model_trim_off_decision (project rows), model's search against the transistors' at the nominal and five injected offsets | at most 1 code, and 0 offsets apart away from a decision | 0 and 0 | 0 and 0 at every corner | 1 code | model |
 | model_ugf (project row), model with the pad load | at least 4 MHz | 5.94 MHz | 5.09 MHz, ss_hot | 1.09 MHz | model |
 | sar_bench and sar_checks (project row) | 0 failures, at least 4900 checks | 0 failures in 4958 checks | no corner | 58 checks above the floor | sar |
 | sar_reset | 0 unknown outputs | 0 | no corner | none below the limit | sar_reset |
@@ -145,13 +151,18 @@ and from Icarus and OpenROAD, not from a transistor netlist.
 | offset_drift (stretch), 10 samples | at most 5 uV/C | 5.80 uV/C worst sample | 5.80 uV/C, tt sample 2, missed | -0.8 uV/C | drift |
 | noise (stretch) | at most 25 nV/rtHz | 21.7 nV/rtHz | 27.8 nV/rtHz, missed at ss_hot and ff_hot | -2.8 nV/rtHz | noise |
 
+The ramp_stuck figures of 19.0 ns at tt and up to 59.6 ns at the skewed corners come from the bench's
+50 ns time step near the falling trip. Rerun with 10 ns steps, the tt run gives 3.2 ns and sample 13
+gives 3.0 ns, and the item is listed in signoff/pending (ramp_fall_steps). The trim figures differ from
+earlier runs mostly because the shifters' new devices move every later mismatch draw of the macro.
+
 The model bench printed both 0.1 % settling times at every corner (transistors, then model): tt 0.428
 and 0.403 us, ss_cold 0.509 and 0.477 us, ss_hot 0.453 and 0.438 us, ff_hot 0.372 and 0.349 us. The
 datasheet lists the model's parameters and the testbench's cases.
 
-The trimmed offsets spread about zero. Over the 20 samples the signed trimmed offset lies between
--0.36 and +0.35 mV at the six combinations (tt -0.33 to +0.34 mV at 3.0 V and -0.36 to +0.33 mV at
-3.6 V), and the search ends on the sixth clock edge in every sample whose code left 100000. The trim
+The trimmed offsets spread about zero. Over the 20 samples and the nominal run the signed trimmed
+offset lies between -0.39 and +0.38 mV at the six combinations (tt -0.30 to +0.33 mV at 3.0 V and
+-0.36 to +0.38 mV at 3.6 V), and trim_result is written on the sixth clock edge in every run. The trim
 bench's vcm is 1.18 and 1.22 V at tt (3.0 and 3.6 V), 1.15 and 1.19 V at ss_hot and 1.22 and 1.26 V
 at ff_hot. The pad current of the pad_released row is below what the run resolves: the few pA printed
 are the shunt leakage of the bench's own relay nodes.
@@ -161,7 +172,7 @@ Magic's, and two of them exceed 5 uV/C (5.76 and 5.80), where Magic's netlist ga
 with its own draws. doc/design_notes.rst compares both netlists at tt row by row.
 
 The runs that show the findings of the design review (doc/design_review.rst), all at tt from the same
-CI run, on the extracted core, unless named otherwise:
+CI run of d03d2ea, on the extracted core, unless named otherwise:
 
 | Case | What the run printed |
 |---|---|
@@ -177,16 +188,25 @@ CI run, on the extracted core, unless named otherwise:
 | L3 | function bench: 4.5 pA drawn from the tester's 10 kohm source |
 | L7 | function bench: the pad undershoots by 39 mV when it moves from the tester's 1.5 V to channel 0's 0.5 V after trim |
 | L8 | loop bench: transconductance 0.98 mS at 10 kHz and 0.74 mS at 6 MHz |
-| M1 | supply bench, vdd_logic removed with vdd up: 0.0048 uA in normal mode and 0.0055 uA in the middle of a search with out at 3.26 V, sw_pad open 567 ns after the fall starts; with the detector's reset removed (planted fault) the current row fails at every corner |
-| M2 | .ci/run: 10,711 CPU seconds for the whole sign-off; doc/design_notes.rst has the cost by bench and the merged extraction against Magic's at tt |
+| M1 | supply bench, vdd_logic removed with vdd up: 0.0087 uA in normal mode and 0.0094 uA in trim mode at code 111111 with out at 3.26 V (static levels from kit buffers, not a search in progress), sw_pad open 613 ns after the fall starts; with the detector's reset removed (planted fault) the current row reads 118 to 222 uA |
+| M2 | .ci/run of d03d2ea: 31,601 CPU seconds for the whole sign-off on this machine, over the budget (see above); doc/design_notes.rst has the cost by bench and the merged extraction against Magic's at tt |
 | M3 | open: the follower is compensated by the pad load alone; phase_margin_open in signoff/pending |
 | M4 | supply bench: sw_pad's gate on for 0 ns while disabled and in trim mode; with sw_pad decoded from trim_b (planted fault) 12,000 ns |
-| M5 | model bench: model and transistor trim codes both 011111 at every corner, model unity-gain frequency 5.94 MHz at tt; with the bias diode doubled (planted fault) it reads 1.07 to 1.47 MHz |
+| M5 | model bench: model unity-gain frequency 5.94 MHz at tt; with the bias diode doubled (planted fault) it reads 1.07 to 1.47 MHz; the trim codes are in N3 |
+| N1, N4 | ramp bench: release at 0.722 V (tt) to 0.774 V (ss_cold) and at most 0.825 V over 40 samples at sf and ss, -40 C, 3.6 V; the last high shifter flips at most 0.30 mV of vdd_logic after the release; with the landed shifter and release restored (planted fault) the window reads 126 to 162 mV |
+| N2 | supply bench: highest of the twelve shifter outputs after either loss 2.3e-7 % of vdd at tt; with xl_ch0's reset removed (planted fault) it reads 100 % at every corner, while logic_lost_current and logic_lost_pad still pass |
+| N3 | model bench at tt: model and transistor codes 31/31 at the nominal offset and 58/58, 41/41, 29/29, 20/20, 9/9 at -19.6, -7.1, +1.8, +8.4 and +16.5 mV, residuals 0.44 to 0.49 of a step; the same codes at every corner; a model with its step doubled gives 45, 36, 30, 26 and 20 (pytest, and one run at tt on a copy of the project with the step doubled) |
+| N5 | ramp bench: average vdd current within 20 mV of the rising trip 2.0 to 3.6 uA over every corner and sample; near the falling trip see ramp_fall_steps in signoff/pending |
+| N6 | the datasheet's trim procedure: a vdd_logic dip voids the search, which is repeated |
 | M6 | startup bench: 801 uA drawn from in3 at 1.8 V through 1 kohm while vdd is off (746 to 905 uA over corners) |
 
 The crossings of the corner ranges are in doc/crossings.rst, from `make crossings` of 2026-12-25 on
 Magic's extraction of the core, before the merged extraction, the detector and the reset input of the
-level shifters: all 35 runs met their rows. They were not run again. The thinnest margin there is dc_gain, 67.5 dB with ss
+level shifters: all 35 runs met their rows. They were not run again. The ramp bench, now the shortest
+bench of the level shifter and the detector, ran once at each of the five crossings on 2026-12-26 on the
+tree of d03d2ea, outside CI and outside doc/crossings.rst: every ramp row met, with the release at 0.606
+to 0.774 V, the window at most 0.28 mV and the longest half level at most 5.9 ns. `make crossings`
+includes it from now on. The thinnest margin there is dc_gain, 67.5 dB with ss
 transistors and bcs passives at 3.0 V and 105 C, where the NMOS cascode keeps 0.013 V of headroom.
 
 ## Running it
