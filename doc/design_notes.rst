@@ -162,7 +162,8 @@ Shifter turned off after the mux closed
    from b turned off in 7 ns but on in 30 to 55 ns, and a trim run then took 17 % more time points,
    about 50 more at every DAC code change. A 5 by 5 um MIM reservoir on the latch supply now feeds each
    edge, so the shifter switches in 6 to 13 ns with its outputs on a as before. A trim run at tt and
-   3.0 V takes 7,498 time points against 7,372 with the landed shifter.
+   3.0 V takes 7,498 time points against 7,372 with the landed shifter, but its operating point costs
+   far more (see the cost of the sign-off run with the ramp bench, below).
 
 Detector's crowbar at its trip
    The detector's inverters drew 270 to 390 uA for a few ns as it snapped at its rising trip, and 2.4
@@ -350,6 +351,29 @@ Cost of the sign-off run
    of the budget. The difference from the sum is the slower corners, signoff's own work and the eight
    runs side by side, which raise the CPU time of each. The trim runs take about three quarters of the
    whole.
+
+Cost of the sign-off run with the ramp bench
+   The clean-clone CI run of d03d2ea took 30,365 CPU seconds for signoff/pumob.toml, 398 for
+   signoff/pumob_core.toml and 838 for signoff/pumob_ramp.toml, 31,601 in all, in 70, 2 and 2 minutes
+   of wall time on eight cores. Against the run of 10a34c6 in the table above, signoff/pumob.toml adds
+   8 ramp runs (4 corners and the restored-shifter fault), 4 supply runs of the channel 0 reset fault
+   and the model bench's five injected offsets, and drops the startup bench's slow vdd_logic ramp
+   (about a third of each startup run). signoff/pumob_ramp.toml is 40 ramp runs of about 15 CPU s. On
+   the same machine the new shifter adds 1.7 % of time points to a trim run at tt (7,498 against
+   7,372) and 6.6 % to a function run (10,265 against 9,633 with the head alone, before the
+   reservoir), and the model bench's run fell by about 4 CPU s. This machine runs the unchanged
+   benches 1.48 to 1.54 times slower than the table above when idle (gain 37.1, noise 16.0 and settle
+   13.9 CPU s at tt, make cpu's method), and more under the run's eight-way load. A clean-clone CI run
+   of the landed commit 71c9aef on the same machine took 17,913 CPU seconds for signoff/pumob.toml and
+   338 for signoff/pumob_core.toml, 18,251 in all, so the change adds about 13,350. Its spec check ran
+   3,640 s of wall time against 2,220, and its faults 560 s against 219. Trim runs took 201 s of wall
+   time on average against 118, at every corner alike, and supply runs 158 s against 65, although the
+   tt trim run at 3.0 V takes 22,485 iterations against 22,002. The time goes into the operating
+   point: with the head in the latch, gmin and source stepping fail and ngspice falls back to the
+   configuration's 10 us transient operating point, 55 to 67 CPU s of the trim run at tt and about 50
+   s of the supply run, where the landed shifter converges by gmin stepping in a few seconds. Outputs
+   taken from b let the trim run's operating point converge, but not the supply run's. The cost is
+   listed in signoff/pending (cpu_budget).
 
 Merged extraction against Magic's
    Merging fingers changes the mismatch draws but not their statistics, because the kit's sigma scales

@@ -8,9 +8,10 @@
 * wins 80 to 190 mV of vdd_logic below the detector's rising trip. A plain ratioed latch flipped only
 * at about 0.98 V at ss, -40 C, 3.6 V, 0.17 V above the release.
 Xhead latch vdd_logic vdd vdd sg13_hv_pmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* The reservoir feeds each edge, so the latch switches in 6 to 13 ns, and a set or reset device
-* stronger than the head wins once it has drained a few tens of fC. Through the head alone an edge
-* took 30 to 55 ns and a trim run 17 % more time points.
+* The reservoir, about 40 fF, feeds each edge, so the latch switches in 6 to 13 ns, and a set or reset
+* device stronger than the head wins once it has drained a few tens of fC. Through the head alone a
+* shifter turned off in 66 to 130 ns, and with its outputs taken from b it turned on in 30 to 55 ns
+* and cost a trim run 17 % more time points.
 Xreservoir latch vss cap_cmim w=5u l=5u
 
 * pull-downs
@@ -24,8 +25,9 @@ Xreset b vdd_logic in vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.
 
 * cross-coupled latch
 * The latch is skewed so that it powers up with a high (out low) while vdd_logic is absent, and no node is left floating.
-* twice the b side's strength for the power-up skew
+* twice pull_b's strength for the power-up skew
 Xpull_a a b latch vdd sg13_hv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* twice as long, so that b rises after a at power-up
 Xpull_b b a latch vdd sg13_hv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * weak keeper, only holds a low
 Xkeep_a a b vss vss sg13_hv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u

@@ -29,7 +29,7 @@ Xpresent_p present sense vdd vdd sg13_hv_pmos w=0.3u l=4u ng=1 as=0.102p ad=0.10
 * and 1u/0.45u stages the snap at the trip drew 270 to 390 uA for a few ns.
 Xpresent_b_n present_b present vss vss sg13_hv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 Xpresent_b_p present_b present vdd vdd sg13_hv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* two gates in each of the twelve shifters and the line across the macro, about 0.1 pF, in tens of ns
+* two gates in each of the twelve shifters and the line across the macro, about 0.1 pF, in a few ns
 Xok_n logic_ok present_b vss vss sg13_hv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xok_p logic_ok present_b vdd vdd sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 

@@ -89,7 +89,22 @@ with the offset, the DAC step and half-step, the Schmitt trips and the mode swit
 (`python3 -m pumob_meas.model`, bench `model`) takes every parameter from block runs at its corner
 (benches/model.spice and benches/model_schmitt.spice), runs the model's step in Icarus
 (benches/model_settle_tb.sv) and the settle bench's step on the transistors, and prints the difference of
-the two 0.1 % settling times.
+the two 0.1 % settling times. It also runs the model's trim search with pumob_ctrl
+(benches/model_trim_tb.sv) at the nominal offset and at five input offsets placed mid-step across the
+trim range, and replays the same search on the transistors' decision levels, which one DC sweep over
+all 64 codes at both Schmitt trips finds (benches/model_trim.spice).
+
+## Logic supply detector
+
+pumob_logic_ok resets the twelve level shifters while vdd_logic is absent and releases them at its
+rising trip. Each shifter's latch draws its pull-up current through a long PMOS head whose gate is on
+vdd_logic, the same device as the detector's load, with a small MIM reservoir that feeds its edges, so
+a shifter with a high input can always flip at the release. The ramp bench (benches/ramp.sp, bench
+`ramp`) holds the detector and the twelve shifters wired as in the macro, ramps vdd_logic slowly with
+parks near the trips, and prints the trips, the window from the release to the last flip, the longest
+half level of any shifter output and the current near the trips. signoff/pumob.toml runs it at the
+four corners, and signoff/pumob_ramp.toml over 20 mismatch samples at each of sf and ss at -40 C and
+3.6 V, the shifter's weakest corners, which signoff/pumob.toml does not hold.
 
 The search logic has a self-checking testbench around the model (benches/sar_tb.sv, bench `sar`) and a
 reset test (benches/sar_reset_tb.sv, bench `sar_reset`), both in Icarus. The datasheet lists their
@@ -116,7 +131,7 @@ rows come from the real-number model and from Icarus and OpenROAD, not from a tr
 
 That run took 30,365 CPU seconds for signoff/pumob.toml, 398 for signoff/pumob_core.toml and 838 for
 signoff/pumob_ramp.toml, 31,601 in all, against the budget of 10,800 (180 CPU minutes). The budget is
-not met on this machine. CPU_REFERENCE
+not met on this machine. A clean-clone CI run of the landed commit 71c9aef on the same machine took 18,251 (17,913 and 338), so this change adds about 13,350 CPU seconds, 73 %. Most of it is the trim and supply runs (118 to 201 s and 65 to 158 s of wall time a run on average, eight side by side): with the new shifter their operating point no longer converges by gmin or source stepping and falls back to the 10 us transient operating point, about 50 to 65 CPU s before each run starts. The transient itself takes 1.7 % more time points. The ramp runs add about 1,000 CPU seconds. The item is listed in signoff/pending (cpu_budget).
 
 | Row | Limit | Typical (tt) | Worst, where | Margin | Bench |
 |---|---|---|---|---|---|
