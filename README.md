@@ -120,7 +120,7 @@ over corners and mismatch, and the reasons for the OTA's sizes.
 The figures come from the CI run of 2026-12-26 on a clean clone of commit d03d2ea (`.ci/run`), whose
 `signoff run` simulated the extraction of the drawn core (pumob_core, capacitance only, fingers merged)
 and every other block from its SPICE schematic. Its verdicts were SIGNOFF PASS on signoff/pumob.toml,
-with all 35 rows met and the seven planted faults caught (half-step cell, bias diode, late trim result,
+with all 32 gating rows met and the seven planted faults caught (half-step cell, bias diode, late trim result,
 detector reset removed, channel 0 reset removed, landed shifter and release restored, sw_pad decoded from
 trim_b), SIGNOFF PASS on signoff/pumob_core.toml with its layout fault caught, and SIGNOFF PASS on
 signoff/pumob_ramp.toml, which holds the ramp rows over 20 mismatch samples at each of sf and ss at
@@ -131,7 +131,13 @@ rows come from the real-number model and from Icarus and OpenROAD, not from a tr
 
 That run took 30,365 CPU seconds for signoff/pumob.toml, 398 for signoff/pumob_core.toml and 838 for
 signoff/pumob_ramp.toml, 31,601 in all, against the budget of 10,800 (180 CPU minutes). The budget is
-not met on this machine. A clean-clone CI run of the landed commit 71c9aef on the same machine took 18,251 (17,913 and 338), so this change adds about 13,350 CPU seconds, 73 %. Most of it is the trim and supply runs (118 to 201 s and 65 to 158 s of wall time a run on average, eight side by side): with the new shifter their operating point no longer converges by gmin or source stepping and falls back to the 10 us transient operating point, about 50 to 65 CPU s before each run starts. The transient itself takes 1.7 % more time points. The ramp runs add about 1,000 CPU seconds. The item is listed in signoff/pending (cpu_budget).
+not met on this machine. A clean-clone CI run of the landed commit 71c9aef on the same machine took
+18,251 (17,913 and 338), so this change adds about 13,350 CPU seconds, 73 %. Most of it is the trim and
+supply runs (118 to 201 s and 65 to 158 s of wall time a run on average, eight side by side): with the
+new shifter their operating point no longer converges by gmin or source stepping and falls back to the
+10 us transient operating point, about 50 to 65 CPU s before each run starts. The transient itself takes
+1.7 % more time points. The ramp runs add about 1,000 CPU seconds. The item is listed in signoff/pending
+(cpu_budget).
 
 | Row | Limit | Typical (tt) | Worst, where | Margin | Bench |
 |---|---|---|---|---|---|
