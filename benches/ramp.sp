@@ -5,8 +5,8 @@
 * ramp timing
 * 10.8 mV/us is 0 to 1.08 V in 100 us. vdd_logic rises at that rate from 0.55 V, below every rising
 * trip, and parks 3 us at two levels among the detector's rising trips and at two between them and
-* the 1.08 V minimum of vdd_logic. Elsewhere it moves four times faster, and it falls at that rate
-* to zero, which crosses the narrow band above the falling trip in well under a microsecond.
+* the 1.08 V minimum of vdd_logic. Elsewhere it moves four times faster, and it falls to zero at the
+* faster rate, which crosses the narrow band above the falling trip in well under a microsecond.
 .param rate=10.8k fast=43.2k park=3u start=2u hold=3u rest=5u
 .param slow=0.55 p1=0.65 p2=0.75 p3=0.85 p4=0.95
 .param t0={start+slow/fast} t1={t0+(p1-slow)/rate} t2={t1+park+(p2-p1)/rate}

@@ -20,7 +20,7 @@ Xset a in set_foot vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u
 * Footer off during the reset, so that a high input draws no current against the clear device while
 * vdd_logic sits below the detector's trip. Same size as the set device but with its gate at vdd.
 Xset_foot set_foot logic_ok vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* reset side, source on in so no inverted input is needed
+* reset side, source on in so no inverted input is needed, 2u as strong as the set device with its footer
 Xreset b vdd_logic in vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * cross-coupled latch
