@@ -111,15 +111,26 @@ c_d5_b d5_b 0 {4*cgate}
 * in the trim run, let it through.
 .options chgtol=1e-15
 
+* step guard over the falling trips
+* Put a breakpoint every 20 ns from 0.80 to 0.45 V of the fall, which holds every falling trip
+* from 0.48 V (ff, hot, low supply) to 0.73 V (ss, -40 C, 3.6 V). Just above the trip a high
+* shifter's latch holds either state, and with 50 ns steps alone Newton moved some latches over
+* 20 to 60 ns before logic_ok fell, with up to 64 uA drawn. A zero-width pulse sets no breakpoints
+* in ngspice, so this one has equal rise, width and fall.
+.param band_hi=0.80 band_lo=0.45
+.param t_band={fall+(vdd_logic-band_hi)/fast} n_band={ceil((band_hi-band_lo)/fast/80n)}
+vguard guard 0 pulse(0 1 {t_band} 20n 20n 20n 80n {n_band})
+rguard guard 0 1meg
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* The steps are held to 50 ns. With 200 ns, 2 of 40 mismatch runs at -40 C and 3.6 V stopped with a
-* too-small timestep at a detector trip. With 100 ns, Newton put the latches of four high shifters
-* in 2 of 20 runs at ss, -40 C, 3.6 V into their other stable state in one step, just above the
-* falling trip where a latch holds either state; 20 and 50 ns steps left them where they were.
+* The steps are held to 50 ns, and to 20 ns over the falling trips by the step guard. With 200 ns,
+* 2 of 40 mismatch runs at -40 C and 3.6 V stopped with a too-small timestep at a detector trip.
+* With 100 ns, Newton put the latches of four high shifters in 2 of 20 runs at ss, -40 C, 3.6 V
+* into their other stable state in one step, just above the falling trip.
 tran 10n $&stop 0 50n
 let idd = -vdd#branch
 wrdata ramp.txt v(vdd) v(vdd_logic) v(logic_ok) idd

@@ -5,11 +5,16 @@
 .param vdd=3.3 vdd_logic=1.2
 
 * supplies
-* vdd_logic is removed with vdd up, in normal mode at 12 us and in trim mode at 48 us
+* vdd_logic comes up after vdd in the first microsecond, and is removed with vdd up, in normal
+* mode at 12 us and in trim mode at 48 us. With both supplies up at time zero, gmin and source
+* stepping fail on the twelve level shifters' latches beside the closed follower, and the 10 us
+* transient operating point costs about 50 CPU s. With vdd_logic absent the detector holds every
+* shifter reset and gmin stepping converges at once.
 vdd vdd 0 {vdd}
-* Each 1 us ramp has a point every 50 ns to keep the time step short. With 100 ns steps ngspice
-* stopped with a too-small timestep in the kit buffers during the fall at tt.
-vddl vdd_logic 0 pwl(0 {vdd_logic} 12u {vdd_logic}
+* Each later 1 us ramp has a point every 50 ns to keep the time step short. With 100 ns steps
+* ngspice stopped with a too-small timestep in the kit buffers during the fall at tt. The first rise
+* passed without them at every corner.
+vddl vdd_logic 0 pwl(0 0 1u {vdd_logic} 12u {vdd_logic}
 + 12.05u {0.95*vdd_logic} 12.10u {0.90*vdd_logic} 12.15u {0.85*vdd_logic} 12.20u {0.80*vdd_logic} 12.25u {0.75*vdd_logic}
 + 12.30u {0.70*vdd_logic} 12.35u {0.65*vdd_logic} 12.40u {0.60*vdd_logic} 12.45u {0.55*vdd_logic} 12.50u {0.50*vdd_logic}
 + 12.55u {0.45*vdd_logic} 12.60u {0.40*vdd_logic} 12.65u {0.35*vdd_logic} 12.70u {0.30*vdd_logic} 12.75u {0.25*vdd_logic}

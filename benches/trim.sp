@@ -7,7 +7,12 @@
 
 * supplies
 vdd vdd 0 {vdd}
-vddl vdd_logic 0 {vdd_logic}
+* vdd_logic comes up after vdd, in the first microsecond, well before the tester's edges at 5 us
+* and later.
+* With both supplies up at time zero, gmin and source stepping fail on the twelve level shifters'
+* latches beside the closed follower, and the 10 us transient operating point costs about 50 CPU s.
+* With vdd_logic absent the detector holds every shifter reset and gmin stepping converges at once.
+vddl vdd_logic 0 pwl(0 0 1u {vdd_logic})
 
 * control logic and tester, trim sequence
 xbench vdd_logic 0 0 clk en trim_mode sel1 sel0 tc5 tc4 tc3 tc2 tc1 tc0 cmp
