@@ -125,6 +125,18 @@ def test_known_report(tmp_path):
     assert (model.low, model.typical, model.high, model.view) == ("not built", "not built", "not built", "model")
 
 
+def test_project_extraction_is_extracted(tmp_path):
+    print("a bench that simulated the project's merged extraction is named extracted, not schematic")
+    report = lay_out_run(tmp_path / "run")
+    shutil.copy(CASE / "cells_merged.spice", tmp_path / "run" / "spec" / "gain" / RUNS["gain"] / "cells.spice")
+    assert rows_of(report)["gain"].view == "extracted core"
+    shutil.copy(CASE / "cells_schematic.spice", tmp_path / "run" / "spec" / "gain" / RUNS["gain"] / "cells.spice")
+    assert rows_of(report)["gain"].view == "schematic (core not extracted)"
+    (tmp_path / "run" / "spec" / "gain" / RUNS["gain"] / "cells.spice").write_text(
+        "* The cells of bench\n* shifter\n.subckt shifter a b\n.ends\n")
+    assert rows_of(report)["gain"].view == "schematic"
+
+
 def test_values_in_either_order(tmp_path):
     print("the same rows from the values in written and reversed order")
     lines = (CASE / "values.csv").read_text().splitlines()

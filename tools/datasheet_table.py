@@ -186,11 +186,15 @@ def bench_view(bench, folder, drawn):
     if not runs:
         raise TableError(f"no run of bench {bench} under {folder / 'spec'}")
     text = runs[0].read_text(errors="replace")
-    extracted = [cell for cell in drawn if f"* {cell}, extracted by Magic" in text]
+    # Magic's extraction, or the project's own through the layout's extracted key (fingers merged)
+    extracted = [cell for cell in drawn
+                 if f"* {cell}, extracted by Magic" in text or f"* {cell}, extracted by the project" in text]
     if extracted:
         return "extracted " + ", ".join(extracted)
-    if drawn:
-        return "schematic (" + ", ".join(drawn) + " not extracted)"
+    # a drawn cell that the bench does not hold is not named
+    held = [cell for cell in drawn if re.search(rf"(?m)^\.subckt {re.escape(cell)}\s", text)]
+    if held:
+        return "schematic (" + ", ".join(held) + " not extracted)"
     return "schematic"
 
 

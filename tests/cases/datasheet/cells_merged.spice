@@ -1,0 +1,4 @@
+* The cells of bench
+* core, extracted by the project
+.subckt core a b
+.ends
