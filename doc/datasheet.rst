@@ -259,12 +259,10 @@ vdd_logic lingers there.
 
 .. include:: datasheet_detector.rst
 
-Note that the half levels and the average current near the falling trip depend on the bench's time
-step. With the 50 ns steps of the sign-off run, the high shifters of some runs turn over 20 to 60 ns
-before logic_ok falls, which is where the longest half levels and the averages above 10 uA come from.
-Rerun with 10 ns steps, the tt run gives 3.2 ns and 2.8 uA, and the worst sample (sf, -40 C, 3.6 V,
-sample 13) 3.0 ns and 3.4 uA. The rising trip, the release and the window do not change with the
-step. The design notes say what was tried.
+The bench takes steps of at most 50 ns, and of at most 20 ns while vdd_logic falls from 0.80 to
+0.45 V, around every falling trip. With 50 ns steps there, Newton moved some high shifters' latches to
+their other state tens of ns before logic_ok fell, and the half levels and the average current near
+the falling trip came from the step, not from the circuit.
 
 Every change between modes and channels is break-before-make, and the interlocks are in the analog
 switch drivers. Each switch closes only once the level-shifted gate of the switch it conflicts with is
@@ -363,12 +361,12 @@ The same CI run printed the figures below at tt, with their range over the four 
      - 118.2 (ss_cold) to 223.1 uA (ff_hot)
      - supply
    * - Supply current while disabled, both supplies
-     - 0.149 uA
-     - 0.091 (ss_hot) to 0.328 uA (ff_hot)
+     - 0.145 uA
+     - 0.088 (ss_hot) to 0.324 uA (ff_hot)
      - supply
    * - Supply current with vdd_logic removed, settled, normal and trim mode
-     - 0.0087 and 0.0094 uA
-     - worst 0.027 uA (ff_hot)
+     - 0.0051 and 0.0058 uA
+     - worst 0.023 uA (ff_hot)
      - supply
    * - Time sw_pad stays closed from the start of a 1 us fall of vdd_logic, normal mode
      - 613 ns
@@ -408,17 +406,17 @@ Plots
 .. figure:: plots/loop_gain.png
 
    Loop gain and phase of the follower with the pad load, at codes 000000, 100000 and 111111 and
-   inputs of 0.5, 1.2 and 1.8 V. Loop bench at tt, CI run on a clean clone of d03d2ea, 2026-12-26.
+   inputs of 0.5, 1.2 and 1.8 V. Loop bench at tt, CI run on a clean clone of b03c658, 2026-12-26.
 
 .. figure:: plots/noise_spectrum.png
 
    Input-referred noise of the follower (.noise estimate) from 1 kHz to 10 MHz at code 100000 and
-   1.2 V in. Noise bench at tt, CI run on a clean clone of d03d2ea, 2026-12-26.
+   1.2 V in. Noise bench at tt, CI run on a clean clone of b03c658, 2026-12-26.
 
 .. figure:: plots/trim_offsets.png
 
    Untrimmed offset at code 100000 and signed offset after the search, for each of the 20 mismatch
-   samples at tt, ss_hot and ff_hot, each at 3.0 and 3.6 V and 27 C. Trim bench, CI run on a clean clone of d03d2ea, 2026-12-26.
+   samples at tt, ss_hot and ff_hot, each at 3.0 and 3.6 V and 27 C. Trim bench, CI run on a clean clone of b03c658, 2026-12-26.
 
 .. figure:: pumob_core_layout.png
 
@@ -533,7 +531,7 @@ and the second pole, times the impedance of its output node with sw_pad and the 
 .. figure:: plots/model_step.png
 
    Pad voltage for the settle bench's rising step on the transistors and on the model. Model bench at
-   tt, CI run on a clean clone of d03d2ea, 2026-12-26.
+   tt, CI run on a clean clone of b03c658, 2026-12-26.
 
 Control logic verification
 --------------------------

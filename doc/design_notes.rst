@@ -179,21 +179,43 @@ Longer head failed the trim run's operating point
    after 16 minutes. The head stays 0.3/20 um, where a high shifter's latch can still hold either
    state in a band of up to about 20 mV just above the falling trip.
 
+Trim and supply runs spent a minute on their operating point
+   With the head in the level shifter's latch, the operating point of the trim and supply runs, with
+   both supplies up at time zero, failed dynamic and true gmin stepping and source stepping, and
+   ngspice fell back to the configuration's 10 us transient operating point: 55 of the supply run's
+   134 CPU s at tt, and about 50 s of each trim run. Runs at tt on commit d03d2ea's tree found the
+   two failures apart. Gmin stepping fails with the core and the switches in place, where the follower's
+   loop is closed, and passes with either removed; it failed on the landed shifter too. Source stepping
+   failed with two shifters and the detector alone (one passed), since scaling both supplies together
+   walks the latches and the detector through their folds, and it passed on the whole macro without
+   the head. More gmin or source steps, itl1 = 1000, and a nodeset on the latch supplies did not help.
+   With vdd_logic at zero the detector holds every shifter reset and the operating point converges
+   by dynamic gmin stepping in 3 CPU s. Both benches now bring vdd_logic up in the first microsecond,
+   after vdd, as the macro's own supply order allows. The supply run at tt takes 68 s of wall time
+   against 90, with every figure the same except the lost-supply current (0.0058 against 0.0094 uA),
+   and the trim run at tt, 3.0 V, gives the same code and offsets to five digits in the eight samples
+   compared. Sample 1 of that run took 124.5 CPU s against 171.1 with the two decks side by side beside
+   other runs, and 107.8 s alone. Its transient takes 6,723 time points against 6,536, as the
+   shifters' release at 0.6 us takes the switch drivers' settling that the first nanosecond took before.
+
 Ramp bench put latches in their other state
    With 100 ns maximum steps the ramp bench failed ramp_stuck in 2 of 20 mismatch runs at ss, -40 C,
    3.6 V (112 and 126 ns). In one accepted step of 9.6 ns, just above the falling trip, the latches of
    four high shifters landed in their other stable state while nothing in the circuit moved, and they
    drew 0.5 mA until logic_ok reset them. Rerun with 20 and 50 ns steps, the same sample kept every
-   latch. The bench now takes 50 ns steps and falls at 43.2 mV/us. This is not resolved: in the
-   clean-clone CI run of d03d2ea the high shifters of some runs still turned over 20 to 60 ns before
-   logic_ok fell (59.6 ns at sf, -40 C, 3.6 V, sample 13, and 19.0 ns at tt), with up to 64 uA on
-   average within 20 mV of the falling trip. Rerun with 10 ns steps throughout, that sample gave
-   3.0 ns and 3.4 uA and the tt run 3.2 ns and 2.8 uA, with every other figure unchanged. A train of
-   breakpoints every 20 or 10 ns from 0.78 to 0.46 V of the fall did not help, so the state that turns
-   over is set before the fall reaches the trip. 10 ns steps throughout take 35 to 38 CPU s a run
-   against about 15 s, about 1,000 CPU s more over the 48 ramp runs of a sign-off. The rows pass with
-   the artifact (at most 60 ns against 100 ns), and the falling-trip figures of the datasheet are
-   marked as step-dependent. The item is listed in signoff/pending.
+   latch, and the bench took 50 ns steps. In the clean-clone CI run of d03d2ea the high shifters of
+   some runs still turned over 20 to 60 ns before logic_ok fell (59.6 ns at sf, -40 C, 3.6 V, sample
+   13, and 19.0 ns at tt), with up to 64 uA on average within 20 mV of the falling trip. Rerun with
+   10 ns steps throughout, that sample gave 3.0 ns and 3.4 uA and the tt run 3.2 ns and 2.8 uA, but
+   at 35 CPU s a run against 16 s. A train of breakpoints over the fall was then tried; the design
+   notes of d03d2ea say it did not help. Rerun here, a pulse of zero width gives ngspice no
+   breakpoints at all (a 10 ns train on a resistor left 419 time points in 20 us, as without it),
+   while a pulse with 20 ns of rise, width and fall gives one at each corner. Such a train every 20 ns
+   from 0.80 to 0.45 V of the fall, around every falling trip of the sign-off corners (0.51 to
+   0.73 V), gives sample 13 2.98 ns and 3.38 uA in 13 CPU s, and 0.78 to 0.46 V or 10 ns apart give
+   the same figures. With it in the bench, signoff sim at tt gave 3.19 ns and 2.84 uA, and over the
+   40 skewed runs of signoff/pumob_ramp.toml the longest half level was 2.41 to 3.77 ns and the
+   average current near the falling trip 3.20 to 3.39 uA.
 
 Ramp bench stopped on a kit buffer
    With 200 ns steps 3 of 20 mismatch runs at sf, -40 C, 3.6 V stopped with a too-small timestep on a
@@ -374,6 +396,21 @@ Cost of the sign-off run with the ramp bench
    s of the supply run, where the landed shifter converges by gmin stepping in a few seconds. Outputs
    taken from b let the trim run's operating point converge, but not the supply run's. The cost is
    listed in signoff/pending (cpu_budget).
+
+Results table called the extracted core a schematic
+   Since the merged extraction came in, the datasheet's results table named every transistor row
+   "schematic (pumob_core not extracted)", because tools/datasheet_table.py looked only for the label
+   that signoff gives Magic's extraction, and the ramp rows named the core that their bench does not
+   hold. The tool now also takes the label of the project's own extraction and names only drawn cells
+   that the bench holds. Its pytest case fails on the old code (run here with the old tool restored).
+
+Cost of the sign-off run with the operating point repaired
+   The clean-clone CI run of b03c658 took 17,190 CPU seconds for signoff/pumob.toml, 364 for
+   signoff/pumob_core.toml and 761 for signoff/pumob_ramp.toml, 18,315 in all, in 45 minutes of wall
+   time with nothing else running. Its spec check ran 2,046 s of wall time against 3,640 for d03d2ea
+   and 2,220 for the landed commit 71c9aef, and its faults 300 s. The landed commit took 18,251 CPU
+   seconds on the same machine, so the budget of 10,800 is missed here by the landed macro too, and
+   stays listed in signoff/pending.
 
 Merged extraction against Magic's
    Merging fingers changes the mismatch draws but not their statistics, because the kit's sigma scales

@@ -117,7 +117,7 @@ over corners and mismatch, and the reasons for the OTA's sizes.
 
 ## Results
 
-The figures come from the CI run of 2026-12-26 on a clean clone of commit d03d2ea (`.ci/run`), whose
+The figures come from the CI run of 2026-12-26 on a clean clone of commit b03c658 (`.ci/run`), whose
 `signoff run` simulated the extraction of the drawn core (pumob_core, capacitance only, fingers merged)
 and every other block from its SPICE schematic. Its verdicts were SIGNOFF PASS on signoff/pumob.toml,
 with all 32 gating rows met and the seven planted faults caught (half-step cell, bias diode, late trim result,
@@ -129,15 +129,18 @@ corners (tt, ss_cold, ss_hot and ff_hot, or for the trim rows tt, ss_hot and ff_
 3.6 V and 27 C). The margin is the distance from the worst figure to the limit. The model and logic
 rows come from the real-number model and from Icarus and OpenROAD, not from a transistor netlist.
 
-That run took 30,365 CPU seconds for signoff/pumob.toml, 398 for signoff/pumob_core.toml and 838 for
-signoff/pumob_ramp.toml, 31,601 in all, against the budget of 10,800 (180 CPU minutes). The budget is
-not met on this machine. A clean-clone CI run of the landed commit 71c9aef on the same machine took
-18,251 (17,913 and 338), so this change adds about 13,350 CPU seconds, 73 %. Most of it is the trim and
-supply runs (118 to 201 s and 65 to 158 s of wall time a run on average, eight side by side): with the
-new shifter their operating point no longer converges by gmin or source stepping and falls back to the
-10 us transient operating point, about 50 to 65 CPU s before each run starts. The transient itself takes
-1.7 % more time points. The ramp runs add about 1,000 CPU seconds. The item is listed in signoff/pending
-(cpu_budget).
+That run took 17,190 CPU seconds for signoff/pumob.toml, 364 for signoff/pumob_core.toml and 761 for
+signoff/pumob_ramp.toml, 18,315 in all, in 45 minutes of wall time with nothing else running, against
+the budget of 10,800 (180 CPU minutes). The budget is not met on this machine, which ran unchanged
+benches 1.48 to 1.54 times slower than the machine of the landed run's 10,711 s when idle, and more
+under a run's load. A clean-clone CI run of the landed commit 71c9aef here took 18,251 (17,913 and
+338), so with the new shifter, the detector's long inverters, the ramp bench and its skewed runs, the
+new supply fault and the model's injected offsets the sign-off costs about what the landed commit's
+did on the same machine (1.004 times). The item is listed in signoff/pending (cpu_budget). The run of
+commit d03d2ea took 31,601: with the head in the level shifter's latch, the trim and supply runs'
+operating point with both supplies up failed gmin and source stepping and fell back to the 10 us
+transient operating point. Both benches now bring vdd_logic up after vdd in the first microsecond,
+where gmin stepping converges at once (doc/design_notes.rst).
 
 | Row | Limit | Typical (tt) | Worst, where | Margin | Bench |
 |---|---|---|---|---|---|
@@ -151,14 +154,14 @@ new shifter their operating point no longer converges by gmin or source stepping
 | trim_reach_low and trim_reach_high (project rows) | at least 20 mV each way | 23.5 and 22.7 mV (3.0 V) | 23.2 and 22.5 mV, ss_hot 3.0 V | 2.5 mV | trim |
 | dac_half_step (project row) | 0.8 to 1.2 | 1.000 | 1.001, ff_hot | 0.2 | dac |
 | settling, 0.5 to 1.5 V step to 0.1 % | at most 3 us | 0.43 us | 0.52 us, ss_cold | 2.48 us | settle |
-| supply_current, both supplies | at most 300 uA | 148.9 uA (trim mode 160.3 uA, off 0.149 uA) | tt only | 151 uA | supply |
-| logic_lost_current (project row), vdd_logic removed in normal and trim mode | at most 1 uA | 0.0094 uA | 0.027 uA, ff_hot | 0.97 uA | supply |
+| supply_current, both supplies | at most 300 uA | 148.9 uA (trim mode 160.3 uA, off 0.145 uA) | tt only | 151 uA | supply |
+| logic_lost_current (project row), vdd_logic removed in normal and trim mode | at most 1 uA | 0.0058 uA | 0.023 uA, ff_hot | 0.98 uA | supply |
 | logic_lost_outputs (project row), highest of the twelve shifter outputs after either loss | at most 10 % of vdd | 2.3e-7 % | 9.0e-6 %, ff_hot | 10 % | supply |
 | logic_lost_pad (project row), sw_pad closed after vdd_logic starts to fall | at most 1000 ns | 613 ns | 740 ns, ff_hot | 260 ns | supply |
 | pad_gate_released (project row), sw_pad's gate on while disabled and in trim mode | 0 ns | 0 ns | 0 ns at every corner | none below the limit | supply |
 | ramp_window (project row), release to the flip of the last high shifter | at most 10 mV | 0.14 mV | 0.30 mV, ss_hot; 0.20 mV, ss at -40 C and 3.6 V sample 13 | 9.7 mV | ramp |
 | ramp_release (project row), vdd_logic at the release | at most 1.0 V | 0.722 V | 0.774 V, ss_cold; 0.825 V, ss at -40 C and 3.6 V sample 17 | 0.175 V | ramp |
-| ramp_stuck (project row), longest half level of a shifter output while released | at most 100 ns | 19.0 ns | 19.0 ns, tt; 59.6 ns, sf at -40 C and 3.6 V sample 13 (see below) | 40 ns | ramp |
+| ramp_stuck (project row), longest half level of a shifter output while released | at most 100 ns | 3.19 ns | 6.20 ns, ss_hot; 3.77 ns, ss at -40 C and 3.6 V sample 13 | 93.8 ns | ramp |
 | function_typical and function_corners | at most 2.5 mV | 0.32 mV (channels 0.22, 0.26, 0.30, 0.32 mV) | 0.43 mV, ss_hot | 2.07 mV | function |
 | pad_released (project row) | at most 1 uA | 4.5 pA | 147 pA, ff_hot | 1 uA | function |
 | startup, both supply orders | at most 50 us | 1.17 us | 1.25 us, ss_cold | 48.8 us | startup |
@@ -172,10 +175,8 @@ new shifter their operating point no longer converges by gmin or source stepping
 | offset_drift (stretch), 10 samples | at most 5 uV/C | 5.80 uV/C worst sample | 5.80 uV/C, tt sample 2, missed | -0.8 uV/C | drift |
 | noise (stretch) | at most 25 nV/rtHz | 21.7 nV/rtHz | 27.8 nV/rtHz, missed at ss_hot and ff_hot | -2.8 nV/rtHz | noise |
 
-The ramp_stuck figures of 19.0 ns at tt and up to 59.6 ns at the skewed corners come from the bench's
-50 ns time step near the falling trip. Rerun with 10 ns steps, the tt run gives 3.2 ns and sample 13
-gives 3.0 ns, and the item is listed in signoff/pending (ramp_fall_steps). The trim figures differ from
-earlier runs mostly because the shifters' new devices move every later mismatch draw of the macro.
+The trim figures differ from the landed run's mostly because the shifters' new devices move every later
+mismatch draw of the macro.
 
 The model bench printed both 0.1 % settling times at every corner (transistors, then model): tt 0.428
 and 0.403 us, ss_cold 0.509 and 0.477 us, ss_hot 0.453 and 0.438 us, ff_hot 0.372 and 0.349 us. The
@@ -193,7 +194,7 @@ Magic's, and two of them exceed 5 uV/C (5.76 and 5.80), where Magic's netlist ga
 with its own draws. doc/design_notes.rst compares both netlists at tt row by row.
 
 The runs that show the findings of the design review (doc/design_review.rst), all at tt from the same
-CI run of d03d2ea, on the extracted core, unless named otherwise:
+CI run of b03c658, on the extracted core, unless named otherwise:
 
 | Case | What the run printed |
 |---|---|
@@ -209,15 +210,15 @@ CI run of d03d2ea, on the extracted core, unless named otherwise:
 | L3 | function bench: 4.5 pA drawn from the tester's 10 kohm source |
 | L7 | function bench: the pad undershoots by 39 mV when it moves from the tester's 1.5 V to channel 0's 0.5 V after trim |
 | L8 | loop bench: transconductance 0.98 mS at 10 kHz and 0.74 mS at 6 MHz |
-| M1 | supply bench, vdd_logic removed with vdd up: 0.0087 uA in normal mode and 0.0094 uA in trim mode at code 111111 with out at 3.26 V (static levels from kit buffers, not a search in progress), sw_pad open 613 ns after the fall starts; with the detector's reset removed (planted fault) the current row reads 118 to 222 uA |
-| M2 | .ci/run of d03d2ea: 31,601 CPU seconds for the whole sign-off on this machine, over the budget (see above); doc/design_notes.rst has the cost by bench and the merged extraction against Magic's at tt |
+| M1 | supply bench, vdd_logic removed with vdd up: 0.0051 uA in normal mode and 0.0058 uA in trim mode at code 111111 with out at 3.26 V (static levels from kit buffers, not a search in progress), sw_pad open 613 ns after the fall starts; with the detector's reset removed (planted fault) the current row reads 118 to 222 uA |
+| M2 | .ci/run of b03c658: 18,315 CPU seconds for the whole sign-off on this machine, over the budget (see above); doc/design_notes.rst has the cost by bench and the merged extraction against Magic's at tt |
 | M3 | open: the follower is compensated by the pad load alone; phase_margin_open in signoff/pending |
 | M4 | supply bench: sw_pad's gate on for 0 ns while disabled and in trim mode; with sw_pad decoded from trim_b (planted fault) 12,000 ns |
 | M5 | model bench: model unity-gain frequency 5.94 MHz at tt; with the bias diode doubled (planted fault) it reads 1.07 to 1.47 MHz; the trim codes are in N3 |
 | N1, N4 | ramp bench: release at 0.722 V (tt) to 0.774 V (ss_cold) and at most 0.825 V over 40 samples at sf and ss, -40 C, 3.6 V; the last high shifter flips at most 0.30 mV of vdd_logic after the release; with the landed shifter and release restored (planted fault) the window reads 126 to 162 mV |
-| N2 | supply bench: highest of the twelve shifter outputs after either loss 2.3e-7 % of vdd at tt; with xl_ch0's reset removed (planted fault) it reads 100 % at every corner, while logic_lost_current and logic_lost_pad still pass |
+| N2 | supply bench: highest of the twelve shifter outputs after either loss 2.2e-7 % of vdd at tt; with xl_ch0's reset removed (planted fault) it reads 100 % at every corner, while logic_lost_current and logic_lost_pad still pass |
 | N3 | model bench at tt: model and transistor codes 31/31 at the nominal offset and 58/58, 41/41, 29/29, 20/20, 9/9 at -19.6, -7.1, +1.8, +8.4 and +16.5 mV, residuals 0.44 to 0.49 of a step; the same codes at every corner; a model with its step doubled gives 45, 36, 30, 26 and 20 (pytest, and one run at tt on a copy of the project with the step doubled) |
-| N5 | ramp bench: average vdd current within 20 mV of the rising trip 2.0 to 3.6 uA over every corner and sample; near the falling trip see ramp_fall_steps in signoff/pending |
+| N5 | ramp bench: average vdd current within 20 mV of the rising trip 2.0 to 3.6 uA and of the falling trip 2.3 to 3.4 uA over every corner and sample |
 | N6 | the datasheet's trim procedure: a vdd_logic dip voids the search, which is repeated |
 | M6 | startup bench: 801 uA drawn from in3 at 1.8 V through 1 kohm while vdd is off (746 to 905 uA over corners) |
 
@@ -225,10 +226,13 @@ The crossings of the corner ranges are in doc/crossings.rst, from `make crossing
 Magic's extraction of the core, before the merged extraction, the detector and the reset input of the
 level shifters: all 35 runs met their rows. They were not run again. The ramp bench, now the shortest
 bench of the level shifter and the detector, ran once at each of the five crossings on 2026-12-26 on the
-tree of d03d2ea, outside CI and outside doc/crossings.rst: every ramp row met, with the release at 0.606
-to 0.774 V, the window at most 0.28 mV and the longest half level at most 5.9 ns. `make crossings`
-includes it from now on. The thinnest margin there is dc_gain, 67.5 dB with ss
-transistors and bcs passives at 3.0 V and 105 C, where the NMOS cascode keeps 0.013 V of headroom.
+tree of d03d2ea and again with its step guard over the falling trips, on a tree that differs from
+62f2e80 only in comments (signoff sim of crossings/pumob_crossings.toml), outside CI and outside
+doc/crossings.rst: every ramp row met both times, and with the step guard the release lay at 0.606 to
+0.774 V, the falling trip at 0.476 to 0.689 V, the window at most 0.28 mV and the longest half level at
+most 5.9 ns. `make crossings` includes it from now on. The thinnest margin there is dc_gain, 67.5 dB
+with ss transistors and bcs passives at 3.0 V and 105 C, where the NMOS cascode keeps 0.013 V of
+headroom.
 
 ## Running it
 
