@@ -410,7 +410,10 @@ Cost of the sign-off run with the operating point repaired
    time with nothing else running. Its spec check ran 2,046 s of wall time against 3,640 for d03d2ea
    and 2,220 for the landed commit 71c9aef, and its faults 300 s. The landed commit took 18,251 CPU
    seconds on the same machine, so the budget of 10,800 is missed here by the landed macro too, and
-   stays listed in signoff/pending.
+   stays listed in signoff/pending. A trim run at tt, 3.0 V, nominal sample, spends about 720 of its
+   5,925 time points at the shifters' release near 0.6 us. Bringing vdd_logic up in 100 ns in place
+   of 1 us gave 5,933 time points and 109 CPU s against 107 s, so the release costs what it does
+   whatever the ramp, and the 1 us ramp stays.
 
 Merged extraction against Magic's
    Merging fingers changes the mismatch draws but not their statistics, because the kit's sigma scales

@@ -196,8 +196,9 @@ belongs to the OTA's resizing.
        place of 282), and the trim and function runs take a looser charge tolerance (1e-15 and 1e-14 C
        in place of 1e-16 C).
      - CPU seconds of every configuration printed by .ci/run (10,711 for the whole sign-off in the
-       clean-clone CI run of 10a34c6); the untrimmed offset and every row at tt on both extractions in
-       the design notes
+       clean-clone CI run of 10a34c6, and 18,315 on a slower machine in the clean-clone CI run of
+       b03c658, listed as cpu_budget in the pending list); the untrimmed offset and every row at tt on
+       both extractions in the design notes
    * - M3
      - The follower is compensated by the pad load alone. With sw_pad open it rings at tens of MHz, and
        with the pad unprobed a 100 mV step starts a sustained oscillation at tt, ss_cold and ff_hot.
