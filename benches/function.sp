@@ -69,7 +69,7 @@ set num_threads=1
 save v(vdd) v(vdd_logic) v(src0) v(src1) v(src2) v(src3) v(in2) v(pad) v(force_src) v(force_mid)
 + v(tr5) v(tr4) v(tr3) v(tr2) v(tr1) v(tr0) v(ph3) v(ph2) v(ph1) v(ph0)
 + v(xdut.xmux.g0) v(xdut.xmux.g1) v(xdut.xmux.g2) v(xdut.xmux.g3)
-+ v(xdut.xsw.g_fb) v(xdut.xsw.g_cm_p) v(xdut.xsw.g_cm_n)
++ v(xdut.xsw.g_fb) v(xdut.xsw.g_cm_p) v(xdut.xsw.g_cm_n) v(xdut.xsw.g_pad) v(xdut.out) v(xdut.inp)
 
 * run the sequence
 * trtol stays at the 1 that XSPICE sets. With 3 the supply ramp stopped with a too-small timestep at ss_cold.
@@ -81,7 +81,7 @@ set wr_vecnames
 wrdata function.txt v(vdd) v(vdd_logic) v(src0) v(src1) v(src2) v(src3) v(in2) v(pad) v(force_src) v(force_mid)
 + v(tr5) v(tr4) v(tr3) v(tr2) v(tr1) v(tr0) v(ph3) v(ph2) v(ph1) v(ph0)
 + v(xdut.xmux.g0) v(xdut.xmux.g1) v(xdut.xmux.g2) v(xdut.xmux.g3)
-+ v(xdut.xsw.g_fb) v(xdut.xsw.g_cm_p) v(xdut.xsw.g_cm_n)
++ v(xdut.xsw.g_fb) v(xdut.xsw.g_cm_p) v(xdut.xsw.g_cm_n) v(xdut.xsw.g_pad) v(xdut.out) v(xdut.inp)
 .endc
 
 .end

@@ -54,11 +54,11 @@ xm dc gc sc bc sg13_hv_pmos w={w} l={l} ng={ng} as={as} ad={ad} ps={ps} pd={pd}
 
 * folding sink, DAC sink and NMOS cascode on the output side
 xr_sink xcore.fold_n xcore.xota.dp_p 0 0 replica_nmos w=60u l=1u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u
-xr_dac_sink xcore.fold_n vbn 0 0 replica_nmos w=60u l=2u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u
+xr_dac_sink xcore.fold_n vbn 0 0 replica_nmos w=144u l=2u ng=12 as=30.96p ad=27.36p ps=173.2u pd=148.6u
 xr_cascode out vbnc xcore.fold_n 0 replica_nmos w=96u l=1u ng=8 as=21.84p ad=18.24p ps=123.6u pd=99.04u
 
 * tail, PMOS mirror and PMOS cascode on the output side
-xr_tail xcore.xota.tail vbp vdd vdd replica_pmos w=240u l=2u ng=12 as=51.6p ad=45.6p ps=285.2u pd=244.6u
+xr_tail xcore.xota.tail vbp vdd vdd replica_pmos w=320u l=2u ng=16 as=66.8p ad=60.8p ps=366.7u pd=326.1u
 xr_mirror xcore.xota.pm_n xcore.xota.pd vdd vdd replica_pmos w=22u l=1u ng=2 as=7.48p ad=4.18p ps=45.36u pd=22.76u
 xr_pcascode out vbpc xcore.xota.pm_n vdd replica_pmos w=96u l=1u ng=8 as=21.84p ad=18.24p ps=123.6u pd=99.04u
 

@@ -2,7 +2,7 @@
 .include spice/pumob_core.spice
 .include benches/include/controls.spice
 
-.param vdd=3.3 code=32 vin_dc=1.2
+.param vdd=3.3 code=32 vin_dc=1.2 load=0
 
 * supply
 vdd vdd 0 {vdd}
@@ -18,7 +18,12 @@ xcore vdd 0 inp inn out vbp vbn vbnc vbpc trim_b d0 d1 d2 d3 d4 d5 d0_b d1_b d2_
 xsw vdd 0 en trim idle out fb inp pad vcm pumob_switches
 
 * loop broken by a series probe between the feedback switch and the inverting input
+* With the board, the probe's voltage alone gives the loop gain near crossover, since the inverting
+* input's impedance there is far above sw_fb's. Without the board the crossover is higher and the
+* gain is read up to 1 GHz, where the gate capacitance shunts the input, so those loads also inject a
+* current at the same point (iinj) and the post combines both runs (Middlebrook's double injection).
 vprobe inn fb dc 0 ac 1
+iinj 0 fb dc 0 ac 0
 
 * sources and pad
 vin src 0 dc {vin_dc}
@@ -26,8 +31,15 @@ rin src in0 1k
 rin1 in1 0 1k
 rin2 in2 0 1k
 rin3 in3 0 1k
-rpad pad padc 50
-cpad padc 0 20p
+
+* output loads
+* load 0 is the board: 50 ohm and 20 pF behind sw_pad. Load 1 is sw_pad closed onto a bare pad, an
+* unprobed or unbonded test pad with about 0.3 pF of its own (the kit's bondpad model holds no
+* element, so this is an estimate). Load 2 is sw_pad open: its delay node is held at ground, so its
+* drivers turn it off and out carries only the macro's own network.
+rpad pad padc {load == 0 ? 50 : 1}
+cpad padc 0 {load == 0 ? 20p : 0.3p}
+rhold xsw.pad_delay 0 {load == 2 ? 1 : 1e15}
 
 * transconductance copy
 * A second core on its own bias, at code 100000 with both inputs at 1.2 V, has its output held at
@@ -46,35 +58,55 @@ vgm_out gm_out 0 dc 1.2
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+foreach l 0 1 2
 foreach c 0 32 63
   foreach v 0.5 1.2 1.8
+    alterparam load = $l
     alterparam code = $c
     alterparam vin_dc = $v
     reset
-    op
     ac dec 40 1k 1g
     let loop = -v(fb)/v(inn)
     let mag = db(loop)
     let phase = 180/pi*cph(loop)
-    meas ac ugf when mag=0
-    meas ac phase_ugf find phase at=ugf
-    meas ac dc_db find mag at=1k
-    let p1db = dc_db - 3
-    meas ac pole1 when mag=p1db
+    echo "point_load = $l"
     echo "point_code = $c"
     echo "point_vin = $v"
-    echo "point_ugf_hz = $&ugf"
-    echo "point_phase_deg = $&phase_ugf"
-    echo "point_pole1_hz = $&pole1"
-    wrdata loop_c{$c}_{$v}.txt mag phase
+    if $l = 0
+      meas ac ugf when mag=0
+      meas ac phase_ugf find phase at=ugf
+      meas ac dc_db find mag at=1k
+      let p1db = dc_db - 3
+      meas ac pole1 when mag=p1db
+      echo "point_ugf_hz = $&ugf"
+      echo "point_phase_deg = $&phase_ugf"
+      echo "point_pole1_hz = $&pole1"
+      wrdata loop_l{$l}_c{$c}_{$v}.txt mag phase
+    else
+      * voltage run, then current run: -v(fb)/v(inn) and the ratio of the currents into sw_fb's side
+      * and into the input's side
+      let tv_re = real(loop)
+      let tv_im = imag(loop)
+      wrdata loop_l{$l}_c{$c}_{$v}_v.txt tv_re tv_im
+      alter @vprobe[acmag] = 0
+      alter @iinj[acmag] = 1
+      ac dec 40 1k 1g
+      let ri = (1 + i(vprobe)) / (-i(vprobe))
+      let ri_re = real(ri)
+      let ri_im = imag(ri)
+      wrdata loop_l{$l}_c{$c}_{$v}_i.txt ri_re ri_im
+      alter @vprobe[acmag] = 1
+      alter @iinj[acmag] = 0
+    end
 
     * transconductance at 10 kHz and 6 MHz
-    if $c = 32 and $v = 1.2
+    if $l = 0 and $c = 32 and $v = 1.2
       let gm_ms = 1e3 * mag(i(vgm_out))
       meas ac gm_10k_ms find gm_ms at=10k
       meas ac gm_6meg_ms find gm_ms at=6meg
     end
     destroy all
   end
+end
 end
 .endc

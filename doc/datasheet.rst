@@ -4,10 +4,11 @@ PUMOB monitor buffer datasheet
 PUMOB is a trimmed, low-noise analog monitor buffer for a power-management chip, delivered as a hard
 macro on IHP SG13G2 with sg13_hv devices. A 4:1 transmission-gate mux picks one of four internal nodes
 (0.5 to 1.8 V), and a unity-gain follower drives it onto the analog test pad. The pad and board are
-taken as 20 pF behind 50 ohm, and this load also compensates the follower.
+taken as 20 pF behind 50 ohm. A 9.6 pF MIM capacitance on the OTA's output compensates the follower,
+so it is also stable with the pad unprobed or unbonded and with sw_pad open.
 
 The follower is built on a recycling folded cascode OTA with its current-control circuit. Split PMOS
-input pairs and NMOS cross mirrors (K = 3) reuse the folding devices, and a small sense pair with 8:1
+input pairs and NMOS cross mirrors (K = 3) reuse the folding devices, and a sense pair with 2:1
 steering mirrors takes quiescent current away from the recycled branch, which raises both the
 transconductance and the output resistance. A low-voltage PMOS cascoded mirror gives the single-ended
 output. A beta multiplier on rppd biases the OTA and the trim DAC, and has its own start-up circuit.
@@ -41,7 +42,7 @@ Operating conditions
    * - Monitored inputs in0 to in3
      - 0.5 to 1.8 V
    * - Pad load
-     - 20 pF behind 50 ohm
+     - 20 pF behind 50 ohm for the rated figures, stable down to an unprobed pad
    * - Tester clock clk
      - 20 kHz, in trim mode only
 
@@ -271,9 +272,10 @@ mux, and each mux channel waits for the other three and for a short closing dela
 function bench measured no overlap between any conflicting pair at any corner.
 
 The pad is released in trim mode and while disabled, so that a tester can drive or measure it. sw_pad
-closes only after sw_fb has closed and the follower has left the rail at which the open-loop search
-left it. The pad then moves from whatever level the tester left on it to the channel's voltage. This
-is a large step, and it undershoots (39 mV at tt, function bench).
+closes about 0.45 us after sw_fb, a wait in which out slews its compensation capacitance from the rail
+at which the open-loop search left it and settles. The pad then moves from whatever level the tester
+left on it to the channel's voltage. After enable the bias takes longer than the wait to start, so
+the pad closes while out is still rising and follows it until the startup figure.
 
 Leaving trim mode needs no clock. trim_mode low opens sw_cm_p and sw_cm_n first. sw_fb and the
 selected channel close after them, sw_pad closes last, and the DAC takes trim_code at once.
@@ -294,6 +296,11 @@ Trim at 27 C.
 4. Read trim_result after the sixth rising edge.
 5. Program the result on trim_code.
 6. Clear trim_mode away from any rising edge of clk. The clock may then stop.
+
+The compensation capacitance stays on out in trim mode, so the open-loop output moves with a time
+constant of A0 Cc over Gm, about 30 us at tt. Within about 0.15 mV of a decision level (an estimate
+from that time constant) the output may not have crossed the Schmitt inverter's threshold by the
+clock edge, which widens the search's dead band by that much. The offset_trimmed row is taken with it.
 
 From trim_mode rising to trim_result takes 275 us at 20 kHz. In the trim bench trim_mode rises 25 us
 before the first edge, trim_result changes on the sixth edge, and trim_mode falls 30 us after it with
@@ -342,9 +349,9 @@ devices are silent in transient, so no noise figure here comes from a switching 
 The pad_released figures are below what the run resolves. The few pA printed are the shunt leakage
 of the bench's own relay nodes, not current drawn by the macro.
 
-The noise_stretch row misses its stretch limit at ss_hot and ff_hot. Most of the noise at 100 kHz
-comes from the current-control path, where the 8:1 steering mirrors and K = 3 multiply the sense
-pair's noise into the output (see OTA design).
+The noise_stretch row is met at every corner and at codes 000000, 100000 and 111111. The 2:1 steering
+mirrors multiply the sense pair's noise into the output a quarter as much as the published 8:1 (see
+OTA design).
 
 The same CI run printed the figures below at tt, with their range over the four corners.
 
@@ -408,6 +415,11 @@ Plots
    Loop gain and phase of the follower with the pad load, at codes 000000, 100000 and 111111 and
    inputs of 0.5, 1.2 and 1.8 V. Loop bench at tt, CI run on a clean clone of b03c658, 2026-12-26.
 
+.. figure:: plots/loop_gain_open.png
+
+   Loop gain and phase of the follower with sw_pad open and with sw_pad closed onto a bare pad, at the
+   same codes and inputs, from the probe's voltage and current runs combined. Loop bench at tt.
+
 .. figure:: plots/noise_spectrum.png
 
    Input-referred noise of the follower (.noise estimate) from 1 kHz to 10 MHz at code 100000 and
@@ -430,10 +442,11 @@ OTA with Current Control Circuit" (N. Mukahar and S. A. Che Kar), Section II and
 factor K = 3 of the cross mirrors is the one published in "The Recycling Folded Cascode: A General
 Enhancement of the Folded Cascode Amplifier" (R. S. Assaad and J. Silva-Martinez). The published design
 (Section III) uses 100 nm channels throughout, about 200 mV of overdrive on every device, a 100 uA tail
-on a 1 V supply and a 5 pF load, and Table I of that paper gives 57.96 dB of DC gain, 231.7 MHz of
-unity-gain bandwidth and 40 degrees of phase margin. PUMOB keeps the topology and both current ratios,
-and resizes every device for the sg13_hv devices, the 3.0 V minimum supply, flicker noise at 100 kHz
-and the pad load. The sizes below are those of the netlist, at tt.
+on a 1 V supply, 8:1 steering mirrors and a 5 pF load, and Table I of that paper gives 57.96 dB of DC
+gain, 231.7 MHz of unity-gain bandwidth and 40 degrees of phase margin. PUMOB keeps the topology and
+K = 3, lowers the steering ratio to 2:1, and resizes every device for the sg13_hv devices, the 3.0 V
+minimum supply, flicker noise at 100 kHz, the pad load and stability without it. The sizes below are
+those of the netlist, and the currents those of the operating point at tt.
 
 .. list-table::
    :header-rows: 1
@@ -446,53 +459,58 @@ and the pad load. The sizes below are those of the netlist, at tt.
    * - Cross mirrors xm3a:xm3b, xm4a:xm4b
      - K = 3 (recycling folded cascode paper)
      - K = 3 kept, 60/1 um against 20/1 um
-     - The diode carries 7 uA (15 uA of the half-pair less the 8 uA steering sink) and the folding side
-       21 uA. l = 1 um keeps each diode node near 0.25 pF, a pole above 60 MHz, and 0.3 uA per square
-       keeps the sink's saturation voltage near 0.12 V.
+     - The diode carries 10 uA (20 uA of the half-pair less the 10 uA steering sink) and the folding side
+       about 27 uA. l = 1 um keeps each diode node near 0.25 pF, a pole above 60 MHz, and 0.5 uA per
+       square keeps the sink's saturation voltage near 0.15 V.
    * - Steering mirrors xm7a:xm7b, xm8a:xm8b
      - C:D = 8:1 (Section III), 100 nm
-     - 8:1 kept, 8/8 um against 1/8 um
-     - Long devices in strong inversion for low flicker noise, because these mirrors and the sense pair
-       are the buffer's largest noise sources. The long gates put a pole of the current-control path
-       below the unity-gain frequency (L8 in the design review). The transconductance falls from
-       0.98 mS at 10 kHz to 0.74 mS at 6 MHz (loop bench, tt), so the steering helps gain and noise
-       only at low frequency.
+     - 2:1, 16/4 um against 8/4 um, 5 uA per diode
+     - For the same steered current the steering path's transconductance depends on the product of
+       ratio and sense current, while the noise power that the mirror multiplies into the folding node
+       grows with the ratio. With 8:1 at 1 uA per side the buffer's noise at 100 kHz reached
+       27.8 nV/rtHz at ss_hot (CI run on a clean clone of b03c658) against the stretch limit of 25, most of it from the sense pair and
+       the steering diodes. 2:1 at 5 uA, with the larger tail, gives 21.9 nV/rtHz at worst (ss_hot). The
+       diode's pole also moves far above the crossover: the transconductance is 1.09 mS at 10 kHz and
+       1.06 mS at 6 MHz, where the 8:1 mirror gave 0.98 and 0.74 mS (loop bench, tt).
    * - Input half-pairs xm1a, xm1b, xm2a, xm2b
      - 100 nm, about 200 mV overdrive
-     - 80/1 um each, 15 uA, weak inversion
+     - 80/1 um each, 20 uA, near weak inversion
      - 80 um² of gate keeps the PMOS flicker noise near 3 nV/rtHz, and weak inversion gives the most
        transconductance per current. Each pair sits in its own n-well tied to the tail, so an input at
        1.8 V needs no body-effect headroom on a 3.0 V supply.
    * - Sense pair xm9, xm10 and its tail
      - 100 nm
-     - 16/4 um, 1 uA per side, tail 8/2 um
-     - The 8:1 mirrors and K = 3 multiply the sense pair's flicker noise by 24 into the output, so each
-       device has 64 um² of gate. It shares the input pairs' well.
+     - 40/4 um, 5 uA per side, tail 40/2 um
+     - The mirrors and K = 3 multiply the sense pair's flicker noise by 6 into the output, so each device
+       has 160 um² of gate. It shares the input pairs' well.
    * - Tail xm_tail
      - 100 uA
-     - 240/2 um, 60 uA (12 bias units)
-     - A saturation voltage of 0.15 V leaves room for inputs at 1.8 V on a 3.0 V supply.
+     - 320/2 um, 80 uA (16 bias units)
+     - The compensation capacitance adds to the pad load, so the transconductance is raised by about
+       1.26 times over the landed 60 uA tail. A saturation voltage of 0.15 V leaves room for inputs at
+       1.8 V on a 3.0 V supply.
    * - NMOS cascodes xm5p, xm5n
      - about 200 mV overdrive
-     - 96/1 um, 24 uA, weak inversion
-     - A saturation voltage near 0.1 V, biased from a replica of the sink, so that the output reaches
-       0.5 V at ff_hot (R2 in the design review).
+     - 96/1 um, about 26 uA, weak inversion
+     - Biased from a replica of the cascode whose lift of 42 kohm sets the folding nodes near 0.2 V at
+       tt, so that the cascode keeps 0.072 V above saturation at 0.5 V output at ff_hot.
    * - PMOS output mirror xm6p, xm6n and cascodes xm7p, xm7n
      - about 200 mV overdrive
-     - mirror 22/1 um in strong inversion (0.35 V overdrive), cascodes 96/1 um
+     - mirror 22/1 um in strong inversion, cascodes 96/1 um
      - A low-voltage cascoded mirror with 0.5 V across the mirror from the bias replica, so that the
        output reaches 1.8 V.
    * - Folding nodes fold_p, fold_n
      - no trim
-     - trim DAC and a standing sink of 30 uA at each node
+     - trim DAC and a standing sink of 36 uA at each node, 144/2 um
      - The sinks carry the DAC's common-mode current plus margin, so that no folding branch empties at
-       codes 000000 and 111111 (R3 in the design review).
+       codes 000000 and 111111. They run at 0.5 uA per square, as the unit NMOS reference, so that they
+       keep their saturation voltage below the folding nodes with the cascode's margin.
    * - Load and compensation
      - 5 pF
-     - 20 pF behind 50 ohm, load-compensated
-     - The specification's pad load. Every internal pole is placed at 4 times the ff_hot unity-gain
-       frequency or above (R1 in the design review), and the follower reaches 5.65 MHz with 77.6
-       degrees of phase margin at tt.
+     - 9.6 pF MIM on out, and 20 pF behind 50 ohm
+     - With out unloaded the crossover sits near 14 MHz at tt, and the follower keeps at least 55.5
+       degrees of phase margin with sw_pad open or the pad bare at every corner.
+       With the board it reaches 5.47 MHz with 79.7 degrees at tt, and at least 4.54 MHz (ss_hot).
 
 Model agreement
 ---------------

@@ -545,3 +545,86 @@ Merged extraction against Magic's
       * - model
         - 70.3 s
         - 35.9 s
+
+Loop gain above unity at 1 GHz without the board
+   The first loop bench with sw_pad open read the loop gain from the probe's voltage alone, and at
+   ss_hot and ss_cold it rose again above 50 MHz to +1.3 dB at 1 GHz. That voltage ratio is the loop
+   gain plus sw_fb's resistance over the impedance of the inverting input, whose gate capacitance
+   shunts it at high frequency. The two loads without the board now also inject a current at the
+   probe, and the post combines both runs by Middlebrook's double injection. The margins it gives are
+   about 3 degrees under the voltage ratio's near the crossover (schematic runs at tt, ss_hot, ss_cold
+   and ff_hot).
+
+Cascode 24 mV above saturation after the resize
+   With the 80 uA tail and the 2:1 steering the NMOS cascode kept 24 mV at 0.5 V out at ff_hot
+   (schematic gain bench). Lowering the lift of vbnc from 50 to 42 kohm gave it 72 mV but left the
+   standing DAC sinks, 72/2 um at 1 uA per square, 33 mV above saturation. The unit NMOS reference and
+   the sinks now run at 0.5 uA per square (20/2 um per bias unit, sinks 144/2 um), and the sinks keep
+   62 mV with the cascode at 72 mV and the gain at 69.4 dB.
+
+Compensation plate over the kit's MIM limit
+   One 80 by 80 um MIM plate for the 9.6 pF is 6,400 um2, and the kit's deck allows at most 5,625 um2
+   in one MIM device (MIM.g). The capacitance is two 40 by 80 um plates in parallel, in the schematic
+   and in the drawn core, beside the rows so that no Metal5 plate lies over the folding nodes' straps.
+
+Pad closes before the follower is up after enable
+   The pad wait of 0.45 us covers the trim exit, where out slews from a rail and settles in about
+   0.25 us. At enable the bias starts in about 1.3 us, so when sw_pad closes out is still about
+   0.45 V from its input (function bench at tt on the schematic). The pad then follows as the bias
+   comes up, within the startup row, and no wait longer than the start-up is drawn.
+
+Trim run no cheaper without the ringing
+   With the compensation the follower no longer rings after enable and trim exit, but a trim run at
+   tt, 3.0 V, on the schematic still took 5,997 time points and about 100 CPU s. Binned by 10 ns the
+   points crowd into the logic edges: about 660 in 40.01 to 40.02 us at trim entry, 530 at trim exit,
+   360 where the detector releases the shifters and 200 at each clock edge. There the step stays at 1
+   to 10 ps while the trim shifter's latch and then, one after another, the mode decode and the switch
+   drivers swing 3 V in 0.3 to 0.5 ns, and the truncation-error check on the PSP devices' internal
+   charges sets it. No step was rejected for Newton's iteration limit. Looser tolerances cut the
+   points but stop runs where a slow ramp meets a regenerative edge (the detector's release, the sw_pad
+   drive at start-up, the mux closing delay after trim exit). Runs of the trim deck by hand, one thread
+   each:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change to the deck
+        - Run
+        - Time points
+        - Result
+      * - none (chgtol 1e-15, xtrtol 3)
+        - tt
+        - 5,997
+        - reference, about 110 CPU s
+      * - xtrtol 5, 7, 10
+        - tt
+        - 5,277, 4,848, 4,437
+        - same figures
+      * - reltol 3e-4
+        - tt
+        - 4,617
+        - same figures
+      * - chgtol 1e-14
+        - tt, and tt sample 2
+        - 4,204 and 4,438
+        - same figures
+      * - chgtol 1e-13
+        - tt
+        -
+        - stopped at the detector's release
+      * - reltol 3e-4 with xtrtol 7
+        - tt
+        -
+        - stopped at the detector's release
+      * - chgtol 1e-14 with xtrtol 10
+        - tt
+        -
+        - stopped at the sw_pad drive at start-up
+      * - chgtol 1e-14 with xtrtol 7
+        - tt, ss_hot and ff_hot at 3.6 V, tt sample 1
+        - 3,501 to 3,576, 46 to 77 CPU s
+        - same figures, but tt sample 2 stopped at the mux closing delay after trim exit
+
+   Device evaluation is 87 of the 114 s, at about 3.5 ms an iteration. The deck is unchanged, since
+   every loosening that would halve the points stopped a run, and a single stopped run fails the
+   sign-off. chgtol 1e-14 alone has stopped a mismatch sample before (see the deck's comment).

@@ -166,8 +166,7 @@ Review of the landed macro
 
 With every row met on the drawn core, the macro was reviewed for what the rows cannot see: power
 states, loads and sequences outside the benches, the model's link to the circuit, and the cost of the
-sign-off run. The plan was changed for every finding, and no limit was eased. M3 is still open and
-belongs to the OTA's resizing.
+sign-off run. The plan was changed for every finding, and no limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -203,9 +202,13 @@ belongs to the OTA's resizing.
      - The follower is compensated by the pad load alone. With sw_pad open it rings at tens of MHz, and
        with the pad unprobed a 100 mV step starts a sustained oscillation at tt, ss_cold and ff_hot.
      - serious
-     - Open. Compensation on out with more transconductance comes with the OTA's resizing.
-     - the project's row of at least 45 degrees of phase margin with sw_pad open, listed in
-       signoff/pending as phase_margin_open
+     - 9.6 pF of MIM on out, in the drawn core, and the tail raised from 60 to 80 uA so that the
+       unity-gain frequency with the board stays above 4.5 MHz. sw_pad waits about 0.45 us after sw_fb,
+       over out's slew and settling after trim mode. The compensation stays on out in trim mode, and the
+       trim rows carry its slower open-loop decision.
+     - row phase_margin_open (the loop bench with sw_pad open and with sw_pad closed onto a bare pad,
+       at least 45 degrees), with the planted fault compensation_disconnected; rows pad_wait and
+       pad_wait_excursion (function bench, at every enable and trim exit)
    * - M4
      - While disabled, out floats, so a sw_pad closed by a wrong decode draws nothing from the tester and
        pad_released passes.

@@ -19,6 +19,7 @@ set well_surround 0.8
 set segment_gap 1.2
 set strap_pitch 0.8
 set strap_width 0.4
+set cap_gap 3.0
 
 # grid helpers
 proc grid {x} {return [expr {round($x * 200.0) / 200.0}]}
@@ -78,25 +79,25 @@ proc finger_cell {kind w l nf} {
 set A {dp_p inp}; set B {fold_p inp}; set C {dp_n inn}; set D {fold_n inn}
 # input half-pairs xm1a A, xm1b B, xm2a C, xm2b D: 8 fingers of 10u/1u each, common centroid
 set input_pairs [segment 10 1 tail [list dummy $A $B $C $D $D $C $B $A $A $B $C $D $D $C $B $A dummy]]
-# sense pair xm9, xm10: 2 fingers of 8u/4u each, xm9 at both ends
-set sense_pair [list 8 4 {sd_p stail sd_n stail sd_p} {inp inn inn inp}]
+# sense pair xm9, xm10: 4 fingers of 10u/4u each, ABBA ABBA around shared stail sources
+set sense_pair [list 10 4 {sd_p stail sd_n stail sd_p stail sd_n stail sd_p} {inp inn inn inp inp inn inn inp}]
 
-# steering mirrors xm7b, xm8b: 1u/8u fingers, two units a row, crossed between rows
+# steering mirrors xm7b, xm8b: two units of 4u/4u fingers each, crossed between the outer rows
 set steer_7 [list dp_n sd_p]
 set steer_8 [list dp_p sd_n]
-set steer_78 [segment 1 8 vss [list dummy $steer_7 $steer_8 dummy]]
-set steer_87 [segment 1 8 vss [list dummy $steer_8 $steer_7 dummy]]
-# diodes xm7a, xm8a share one source between their drains
-set steer_diodes [list 1 8 {sd_p vss sd_n} {sd_p sd_n}]
-set steer_dummy [segment 1 8 vss {dummy dummy}]
+set steer_78 [segment 4 4 vss [list dummy $steer_7 $steer_8 dummy]]
+set steer_87 [segment 4 4 vss [list dummy $steer_8 $steer_7 dummy]]
+# diodes xm7a, xm8a: 2 fingers each, ABBA on the centre row
+set steer_diodes [list 4 4 {sd_p vss sd_n vss sd_p} {sd_p sd_n sd_n sd_p}]
+set steer_dummy [segment 4 4 vss {dummy dummy}]
 
 # cross mirrors: xm3a A, xm3b B, xm4a C, xm4b D
 set A [list fold_n dp_p]; set B [list dp_p dp_p]; set C [list fold_p dp_n]; set D [list dp_n dp_n]
 set cross [segment 10 1 vss [list dummy $A $C $A $D $B $C $A $C dummy]]
 
-# DAC standing sinks xk_p, xk_n
+# DAC standing sinks xk_p, xk_n, common centroid
 set P [list fold_p vbn]; set N [list fold_n vbn]
-set sinks [segment 10 2 vss [list dummy $P $N $P $N $P $N dummy]]
+set sinks [segment 12 2 vss [concat dummy [lrepeat 3 $P $N $N $P] dummy]]
 
 # NMOS cascodes xm5p, xm5n
 set cascode_p [segment 12 1 fold_p [lrepeat 4 {pd vbnc}]]
@@ -108,8 +109,8 @@ set pcascode_p [segment 12 1 pm_p [lrepeat 2 {pd vbpc}]]
 set pcascode_n [segment 12 1 pm_n [lrepeat 2 {out vbpc}]]
 
 # tail xm_tail and sense-pair tail xm_stail
-set tail [segment 20 2 vdd [lrepeat 6 {tail vbp}]]
-set stail [list 8 2 {stail vdd} {vbp}]
+set tail [segment 20 2 vdd [lrepeat 8 {tail vbp}]]
+set stail [segment 20 2 vdd [list {stail vbp}]]
 
 # DAC steering switches, one pair a bit around its source
 set switches {}
@@ -118,24 +119,23 @@ foreach bit {0 1 2 3 4 5} w {1 1 1 2 4 8} {
 }
 lappend switches [list 1 0.5 {fold_p sh} {trim_b}]
 
-# DAC unit array, 3.2u/4u units
+# DAC unit array, 4u/4u units
 # Bits 1 to 5 are two-finger units placed as mirror pairs, bit 1 on the centre line. Bit 0 and
 # the half-step unit are single fingers that share a source at the centre of row C. The array's
 # two halves, rows D and C below the centre line and B and A above it, each get their own tie ring,
 # because one ring around all six rows leaves the middle rows more than 20 um from a tie (LU.a).
 foreach bit {1 2 3 4 5} {set U$bit [list s$bit vbp]}
-set dac_dummy [segment 3.2 4 vdd [lrepeat 20 dummy]]
-set dac_a [segment 3.2 4 vdd [list dummy dummy $U5 $U4 $U5 $U3 $U3 $U5 $U4 $U5 dummy dummy]]
-set dac_b [segment 3.2 4 vdd [list dummy dummy dummy $U5 $U4 $U5 $U1 $U5 $U4 $U5 dummy dummy dummy]]
-set dac_c_left [segment 3.2 4 vdd [list dummy $U5 $U4 $U5 $U2]]
-set dac_c_centre [list 3.2 4 {s0 vdd sh} {vbp vbp}]
-set dac_c_right [segment 3.2 4 vdd [list $U2 $U5 $U4 $U5 dummy]]
+set dac_dummy [segment 4 4 vdd [lrepeat 20 dummy]]
+set dac_a [segment 4 4 vdd [list dummy dummy $U5 $U4 $U5 $U3 $U3 $U5 $U4 $U5 dummy dummy]]
+set dac_b [segment 4 4 vdd [list dummy dummy dummy $U5 $U4 $U5 $U1 $U5 $U4 $U5 dummy dummy dummy]]
+set dac_c_left [segment 4 4 vdd [list dummy $U5 $U4 $U5 $U2]]
+set dac_c_centre [list 4 4 {s0 vdd sh} {vbp vbp}]
+set dac_c_right [segment 4 4 vdd [list $U2 $U5 $U4 $U5 dummy]]
 set dac_d $dac_a
 
 # floorplan, bottom to top: {device well-tie net {rows}}
 set groups [list \
-    [list nmos vss [list [list $steer_78] [list $steer_87] [list $steer_dummy $steer_diodes $steer_dummy] \
-                         [list $steer_87] [list $steer_78]]] \
+    [list nmos vss [list [list $steer_78] [list $steer_dummy $steer_diodes $steer_dummy] [list $steer_87]]] \
     [list nmos vss [list [list $sinks]]] \
     [list nmos vss [list [list $cross]]] \
     [list nmos vss [list [list $cascode_p $cascode_n]]] \
@@ -373,6 +373,60 @@ foreach net $strap_nets {
         lappend track_x($key) $x
     }
 }
+
+# compensation capacitor xcc
+# Draw xcc as two 40u x 80u plates in parallel, because one plate of 80u x 80u is larger than the
+# kit allows for one MIM device (MIM.g, 5625 um2). The column stands right of the rows, clear of
+# the straps; its top plate is PLUS (out) and its Metal5 bottom plate MINUS (vss).
+load pumob_core_cap_cmim
+box values 0 0 0 0
+sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] {w 40 l 80 ny 2 doports 0}]
+select top cell
+lassign [box values] left bottom right top
+set cap_half_width [expr {($right - $left) / 400.0}]
+set cap_half_height [expr {($top - $bottom) / 400.0}]
+load pumob_core
+select top cell
+set array_right [expr {[lindex [box values] 2] / 200.0}]
+
+# place it below the highest out track, with a gap for the vss stack on its left
+set out_key ""
+foreach key [dict get $net_tracks out] {
+    if {$out_key eq "" || $track($key) > $track($out_key)} {set out_key $key}
+}
+set out_y $track($out_key)
+set cap_x [grid [expr {$array_right + $cap_gap + $cap_half_width}]]
+set cap_y [grid [expr {$out_y - 1.15 - $cap_half_height}]]
+box values [expr {round($cap_x * 200)}] [expr {round($cap_y * 200)}] [expr {round($cap_x * 200)}] [expr {round($cap_y * 200)}]
+getcell pumob_core_cap_cmim child 0 0
+select clear
+
+# top plate up to the out track: TopMetal1, TopVia1, Metal5, Via4, Metal4, Via3
+paint_box m6 [expr {$cap_x - 0.82}] [expr {$cap_y + $cap_half_height - 0.3}] [expr {$cap_x + 0.82}] [expr {$out_y + 0.82}]
+paint_box m5 [expr {$cap_x - 1.6}] [expr {$out_y - 0.55}] [expr {$cap_x + 0.6}] [expr {$out_y + 0.55}]
+paint_box m4 [expr {$cap_x - 2.3}] [expr {$out_y - 0.3}] [expr {$cap_x - 1.0}] [expr {$out_y + 0.3}]
+paint_box via5 [expr {$cap_x - 0.4}] [expr {$out_y - 0.4}] [expr {$cap_x + 0.4}] [expr {$out_y + 0.4}]
+via via4 [expr {$cap_x - 1.3}] $out_y
+via via3 [expr {$cap_x - 2.0}] $out_y
+lappend track_x($out_key) [expr {$cap_x - 2.0}]
+
+# bottom plate to the vss track that reaches furthest right beside it
+set vss_key ""
+foreach key [dict get $net_tracks vss] {
+    if {abs($track($key) - $cap_y) > $cap_half_height - 2.0} continue
+    set reach [tcl::mathfunc::max {*}$track_x($key)]
+    if {$vss_key eq "" || $reach > $vss_reach} {
+        set vss_key $key
+        set vss_reach $reach
+    }
+}
+set vss_y $track($vss_key)
+set plate_left [expr {$cap_x - $cap_half_width}]
+paint_box m5 [expr {$plate_left - 1.8}] [expr {$vss_y - 0.5}] [expr {$plate_left + 0.2}] [expr {$vss_y + 0.5}]
+paint_box m4 [expr {$plate_left - 2.5}] [expr {$vss_y - 0.3}] [expr {$plate_left - 1.2}] [expr {$vss_y + 0.3}]
+via via4 [expr {$plate_left - 1.5}] $vss_y
+via via3 [expr {$plate_left - 2.2}] $vss_y
+lappend track_x($vss_key) [expr {$plate_left - 2.2}]
 
 # Metal3 tracks
 foreach key [array names track] {

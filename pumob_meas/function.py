@@ -113,6 +113,52 @@ def pad_excursion(times, pad, phases):
     return {"pad_excursion_mv": max(beyond, 0.0) * 1e3}
 
 
+def pad_waits(times, columns, supply):
+    """Start and end of each wait from sw_fb closing to sw_pad starting to close."""
+    fb = column(columns, gate_column("fb"))
+    pad = column(columns, "v(xdut.xsw.g_pad)")
+    waits, start = [], None
+    for time, f, p, vdd in zip(times, fb, pad, supply):
+        waiting = f > vdd / 2 and p <= vdd / 10
+        if waiting and start is None:
+            start = time
+        elif not waiting and start is not None:
+            # a wait counts only if sw_pad closes at its end, not if sw_fb opens again
+            if p > vdd / 10:
+                waits.append((start, time))
+            start = None
+    return waits
+
+
+def wait_excursion(times, out, inp, start, end):
+    """Largest distance of out from the follower's input after out first reaches it in a wait, and
+    the distance left when sw_pad closes."""
+    error = [o - i for time, o, i in zip(times, out, inp) if start <= time < end]
+    if len(error) < 2:
+        raise MeasureError(f"the pad wait from {start * 1e6:.3f} us holds fewer than two samples")
+    reached = next((k for k in range(1, len(error)) if (error[k - 1] > 0) != (error[k] > 0)), None)
+    beyond = 0.0 if reached is None else max(abs(e) for e in error[reached:])
+    return beyond, abs(error[-1])
+
+
+def pad_wait(times, columns, supply):
+    """Out's ringing before sw_pad closes, at every enable and trim exit of the sequence."""
+    waits = pad_waits(times, columns, supply)
+    if len(waits) < 2:
+        raise MeasureError(f"the sequence shows {len(waits)} pad waits, not the enable and the trim exit")
+    out, inp = column(columns, "v(xdut.out)"), column(columns, "v(xdut.inp)")
+    figures = {}
+    for index, (start, end) in enumerate(waits):
+        beyond, left = wait_excursion(times, out, inp, start, end)
+        figures[f"pad_wait{index}_ns"] = (end - start) * 1e9
+        figures[f"pad_wait{index}_excursion_mv"] = beyond * 1e3
+        figures[f"pad_wait{index}_left_mv"] = left * 1e3
+    figures["pad_wait_min_ns"] = min(end - start for start, end in waits) * 1e9
+    figures["wait_excursion_mv"] = max(figures[f"pad_wait{k}_excursion_mv"] for k in range(len(waits)))
+    figures["wait_left_mv"] = max(figures[f"pad_wait{k}_left_mv"] for k in range(len(waits)))
+    return figures
+
+
 def function_figures(columns):
     times = column(columns, "time")
     supply = column(columns, "v(vdd)")
@@ -122,6 +168,7 @@ def function_figures(columns):
     figures.update(kick(columns, supply))
     figures.update(pad_release(times, columns, phases))
     figures.update(pad_excursion(times, column(columns, "v(pad)"), phases))
+    figures.update(pad_wait(times, columns, supply))
     return figures
 
 

@@ -1,8 +1,14 @@
-"""Worst unity-gain frequency and phase margin of the follower loop."""
+"""Worst unity-gain frequency and phase margin of the follower loop, with the board and without."""
 
+import cmath
 import math
+import re
 
-from .logs import MeasureError, main, once, values
+from .logs import MeasureError, main, once, table, values
+
+# load 0 is the board behind sw_pad, 1 sw_pad closed onto a bare pad, 2 sw_pad open
+BOARD, UNLOADED = 0, {1: "bare_pad", 2: "sw_pad_open"}
+POINT = re.compile(r"(?m)^point_load = (\S+)\s*\npoint_code = (\S+)\s*\npoint_vin = (\S+)\s*$")
 
 
 def phase_margin(phase_deg):
@@ -21,18 +27,91 @@ def second_pole(ugf_hz, margin_deg):
     return ugf_hz / math.tan(math.radians(excess))
 
 
-def worst_loop(text):
-    codes, inputs = values(text, "point_code"), values(text, "point_vin")
-    ugfs, phases, poles = values(text, "point_ugf_hz"), values(text, "point_phase_deg"), values(text, "point_pole1_hz")
-    count = len(ugfs)
-    if count == 0 or any(len(column) != count for column in (codes, inputs, phases, poles)):
-        raise MeasureError("the loop points are incomplete")
+def crossings(columns):
+    """Frequency and phase margin at every fall of the loop gain through 0 dB, from a wrdata table."""
+    try:
+        freq, mag, phase = columns["frequency"], columns["mag"], columns["phase"]
+    except KeyError as missing:
+        raise MeasureError(f"the loop table has no {missing} column") from None
+    if mag[0] <= 0:
+        raise MeasureError(f"the loop gain is {mag[0]:.3g} dB at the first frequency, not above unity")
+    found = []
+    for i in range(len(freq) - 1):
+        if mag[i] > 0 >= mag[i + 1]:
+            t = mag[i] / (mag[i] - mag[i + 1])
+            f = freq[i] * (freq[i + 1] / freq[i]) ** t
+            found.append((f, phase_margin(phase[i] + t * (phase[i + 1] - phase[i]))))
+    if not found:
+        raise MeasureError("the loop gain never falls through unity")
+    if mag[-1] > 0:
+        raise MeasureError(f"the loop gain is {mag[-1]:.3g} dB at the last frequency, above unity")
+    return found
+
+
+def middlebrook(voltage, current):
+    """Loop gain from the voltage run's -v(fb)/v(inn) and the current run's ratio of the injected
+    current's parts into sw_fb's side and into the input's side: T = (Ti Tv - 1) / (Ti + Tv + 2)."""
+    try:
+        freq = voltage["frequency"]
+        tv = [complex(a, b) for a, b in zip(voltage["tv_re"], voltage["tv_im"])]
+        ti = [complex(a, b) for a, b in zip(current["ri_re"], current["ri_im"])]
+    except KeyError as missing:
+        raise MeasureError(f"a loop table has no {missing} column") from None
+    if current.get("frequency") != freq:
+        raise MeasureError("the voltage and current runs have different frequencies")
+    mag, phase = [], []
+    for v, i in zip(tv, ti):
+        loop = (i * v - 1) / (i + v + 2)
+        if loop == 0:
+            raise MeasureError("the loop gain is zero")
+        mag.append(20 * math.log10(abs(loop)))
+        angle = math.degrees(cmath.phase(loop))
+        # continuous phase, as the voltage run's cph
+        if phase:
+            angle += 360.0 * round((phase[-1] - angle) / 360.0)
+        phase.append(angle)
+    return {"frequency": freq, "mag": mag, "phase": phase}
+
+
+def points(text):
+    """Load, code, input level and the log's text for each point the deck printed."""
+    marks = list(POINT.finditer(text))
+    if not marks:
+        raise MeasureError("no loop points in the log")
+    found = []
+    for index, mark in enumerate(marks):
+        end = marks[index + 1].start() if index + 1 < len(marks) else len(text)
+        try:
+            load, code, vin = int(mark[1]), int(mark[2]), float(mark[3])
+        except ValueError:
+            raise MeasureError(f"point {mark[0]!r} is not a load, a code and a level") from None
+        if load != BOARD and load not in UNLOADED:
+            raise MeasureError(f"point with the unknown load {load}")
+        found.append((load, code, vin, text[mark.end():end]))
+    return found
+
+
+def worst_loop(text, read=table):
     figures = {}
-    margins = [phase_margin(phase) for phase in phases]
-    for code, vin, ugf, margin, pole in zip(codes, inputs, ugfs, margins, poles):
-        tag = f"c{int(code)}_{vin:g}".replace(".", "v")
-        figures[f"pole1_khz_{tag}"] = pole / 1e3
-        figures[f"pole2_equiv_mhz_{tag}"] = second_pole(ugf, margin) / 1e6
+    board, unloaded = [], []
+    for load, code, vin, section in points(text):
+        if load == BOARD:
+            printed = [values(section, name) for name in ("point_ugf_hz", "point_phase_deg", "point_pole1_hz")]
+            if any(len(column) != 1 for column in printed):
+                raise MeasureError(f"the board point at code {code}, {vin:g} V is incomplete")
+            ugf, phase, pole = (column[0] for column in printed)
+            margin = phase_margin(phase)
+            tag = f"c{code}_{vin:g}".replace(".", "v")
+            figures[f"pole1_khz_{tag}"] = pole / 1e3
+            figures[f"pole2_equiv_mhz_{tag}"] = second_pole(ugf, margin) / 1e6
+            board.append((ugf, margin, code, vin))
+        else:
+            name = f"loop_l{load}_c{code}_{vin:g}"
+            loop = middlebrook(read(f"{name}_v.txt"), read(f"{name}_i.txt"))
+            for f, margin in crossings(loop):
+                unloaded.append((margin, f, load, code, vin))
+    if not board:
+        raise MeasureError("no point with the board's load")
 
     # check the transconductance copy, whose figures the deck prints
     for name, value in once(text, ("gm_10k_ms", "gm_6meg_ms")).items():
@@ -40,14 +119,28 @@ def worst_loop(text):
             raise MeasureError(f"{name} is not positive")
         figures[name] = value
 
-    slowest = min(range(count), key=ugfs.__getitem__)
-    weakest = min(range(count), key=margins.__getitem__)
-    figures["ugf_mhz"] = ugfs[slowest] / 1e6
-    figures["ugf_worst_code"] = codes[slowest]
-    figures["ugf_worst_vin"] = inputs[slowest]
-    figures["pm_deg"] = margins[weakest]
-    figures["pm_worst_code"] = codes[weakest]
-    figures["pm_worst_vin"] = inputs[weakest]
+    slowest = min(board, key=lambda point: point[0])
+    weakest = min(board, key=lambda point: point[1])
+    figures["ugf_mhz"] = slowest[0] / 1e6
+    figures["ugf_worst_code"] = slowest[2]
+    figures["ugf_worst_vin"] = slowest[3]
+    figures["pm_deg"] = weakest[1]
+    figures["pm_worst_code"] = weakest[2]
+    figures["pm_worst_vin"] = weakest[3]
+
+    # without the board: each load's worst, and the worse of the two for the project's row
+    seen = {point[2] for point in unloaded}
+    if seen != set(UNLOADED):
+        raise MeasureError(f"the log holds no point with the load {sorted(set(UNLOADED) - seen)}")
+    for load, name in UNLOADED.items():
+        own = [point for point in unloaded if point[2] == load]
+        figures[f"pm_{name}_deg"] = min(own)[0]
+        figures[f"ugf_{name}_mhz"] = max(point[1] for point in own) / 1e6
+    worst = min(unloaded)
+    figures["pm_open_deg"] = worst[0]
+    figures["pm_open_load"] = worst[2]
+    figures["pm_open_code"] = worst[3]
+    figures["pm_open_vin"] = worst[4]
     return figures
 
 

@@ -15,23 +15,23 @@ xn_k4 vbp nb ns vss sg13_hv_nmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40
 xr_core ns vss vss rppd w=2u l=104u
 
 * NMOS unit reference
-* unit NMOS w=10u l=2u at 5 uA, moderate inversion for the folding sinks
+* unit NMOS w=20u l=2u at 5 uA, 0.5 uA/sq for the folding sinks' saturation voltage
 xp_n vbn vbp vdd vdd sg13_hv_pmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
-xn_n vbn vbn vss vss sg13_hv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xn_n vbn vbn vss vss sg13_hv_nmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 
 * NMOS cascode bias
-* diode at the cascodes' density (w=20u l=1u per 5 uA) lifted by 5 uA in 50 kohm,
-* so the folding nodes sit near 0.25 V and track the sinks' saturation voltage in temperature
+* diode at the cascodes' density (w=20u l=1u per 5 uA) lifted by 5 uA in 42 kohm, so the folding
+* nodes sit near 0.2 V at tt and leave the cascode 70 mV above saturation at 0.5 V out at ff_hot
 xp_nc vbnc vbp vdd vdd sg13_hv_pmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 xn_nc vbnc vbnc nrc vss sg13_hv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-xr_nc nrc vss vss rppd w=0.5u l=96u
+xr_nc nrc vss vss rppd w=0.5u l=80u
 
 * PMOS cascode bias
 * diode at the output mirror cascodes' density (w=20u l=1u per 5 uA) pushed down by 5 uA in 100 kohm,
 * leaving 0.5 V across the strong-inversion PMOS mirror
 xr_pc vdd nrp vss rppd w=0.5u l=192u
 xp_pc vbpc vbpc nrp vdd sg13_hv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
-xn_pc vbpc vbn vss vss sg13_hv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xn_pc vbpc vbn vss vss sg13_hv_nmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 
 * start-up
 * weak pull-up of 0.3 uA; the core's nb pulls st low once current flows

@@ -84,13 +84,13 @@ Xpad_n0 normal_b_inv normal_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad
 Xpad_p0 normal_b_inv normal_b vdd vdd sg13_hv_pmos w=2u l=0.40u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * close delay
-* The open-loop search leaves out at a rail, so the pad waits until sw_fb has closed and the follower
-* has come back, about 20 ns at tt. Unloaded, the follower rings at tens of MHz, so the wait is kept
-* short: pad_delay charges through 60 kohm into 1.6 pF to the long inverter's threshold, and opens at
-* once through the wide pull-down.
+* The open-loop search leaves out at a rail, so the pad waits until sw_fb has closed and out has
+* slewed its compensation capacitance back and settled, about 0.25 us at tt. pad_delay charges
+* through 400 kohm into 1.6 pF to the long inverter's threshold, about 0.45 us, and opens at once
+* through the wide pull-down.
 Xdly_up pad_rtop pad_ready_b vdd vdd sg13_hv_pmos w=1u l=0.40u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* rhigh, 60 kohm
-Xdly_r pad_rtop pad_delay vss rhigh w=0.5u l=21.6u
+* rhigh, 400 kohm
+Xdly_r pad_rtop pad_delay vss rhigh w=0.5u l=144u
 * 1.6 pF MIM
 Xdly_c pad_delay vss cap_cmim w=32u l=32u
 * resets the delay within a few ns

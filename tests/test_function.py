@@ -2,7 +2,7 @@
 
 import pytest
 
-from pumob_meas.function import function_figures, overlap_time
+from pumob_meas.function import function_figures, overlap_time, pad_wait
 from pumob_meas.logs import MeasureError
 
 VDD = 3.3
@@ -12,17 +12,20 @@ HELD = 1.5
 GATES = ["xmux.g0", "xmux.g1", "xmux.g2", "xmux.g3", "xsw.g_fb", "xsw.g_cm_p", "xsw.g_cm_n"]
 
 
-def function_table(errors, kick=0.3, stray=0.8, currents=(0.1e-6, 0.2e-6), excursion=0.0):
+def function_table(errors, kick=0.3, stray=0.8, currents=(0.1e-6, 0.2e-6), excursion=0.0, undershoot=0.0):
     """Disabled to 10 us, trim mode to 20 us, then channels 0 to 3 closed for 10 us each.
 
     The pad errors are in V, the relay currents in A (disabled, trim mode), and the excursion is how far
-    the pad swings past its held 1.5 V just after trim mode ends.
+    the pad swings past its held 1.5 V just after trim mode ends. sw_fb also closes at 5 us for an
+    enable's pad wait to 6 us, and the trim exit's wait runs from 20 us to 21 us, in which out falls
+    from 2.6 V past channel 0 by the undershoot.
     """
     columns = {"time": [], "v(vdd)": [], "v(vdd_logic)": [], "v(pad)": [], "v(in2)": [],
                "v(force_src)": [], "v(force_mid)": []}
     columns.update({f"v(src{channel})": [] for channel in range(4)})
     columns.update({f"v(ph{bit})": [] for bit in range(4)})
     columns.update({f"v(xdut.{gate})": [] for gate in GATES})
+    columns.update({name: [] for name in ("v(xdut.xsw.g_pad)", "v(xdut.out)", "v(xdut.inp)")})
     for step in range(0, 121):
         time_us = step * 0.5
         channel = int((time_us - 20) // 10) if 20 <= time_us < 60 else None
@@ -60,7 +63,19 @@ def function_table(errors, kick=0.3, stray=0.8, currents=(0.1e-6, 0.2e-6), excur
             columns[f"v(ph{bit})"].append(LOGIC * (phase >> bit & 1))
         for index, gate in enumerate(GATES[:4]):
             columns[f"v(xdut.{gate})"].append(VDD if channel == index else 0.0)
-        columns["v(xdut.xsw.g_fb)"].append(VDD if channel is not None else 0.0)
+        enable_wait = 5.0 <= time_us < 8.0
+        columns["v(xdut.xsw.g_fb)"].append(VDD if channel is not None or enable_wait else 0.0)
+        columns["v(xdut.xsw.g_pad)"].append(VDD if 6.0 <= time_us < 8.0 or time_us >= 21.0 else 0.0)
+        follower = SOURCES[channel] if channel is not None else 1.2
+        out = follower
+        if time_us == 20.0:
+            out = 2.6
+        elif time_us == 20.5:
+            out = follower - undershoot
+        elif time_us == 5.0:
+            out = follower + 0.3
+        columns["v(xdut.inp)"].append(follower)
+        columns["v(xdut.out)"].append(out)
         columns["v(xdut.xsw.g_cm_p)"].append(0.0 if channel is not None or phase == 0 else VDD)
         columns["v(xdut.xsw.g_cm_n)"].append(0.0 if channel is not None or phase == 0 else VDD)
     return columns
@@ -167,6 +182,74 @@ def test_missing_gate_fails():
     del columns["v(xdut.xsw.g_cm_n)"]
     with pytest.raises(MeasureError):
         function_figures(columns)
+
+
+def wait_table(waits):
+    """Columns of pad waits, each (out samples, sw_fb opening instead of sw_pad closing at its end)."""
+    columns = {name: [] for name in ("time", "v(vdd)", "v(xdut.xsw.g_fb)", "v(xdut.xsw.g_pad)", "v(xdut.out)", "v(xdut.inp)")}
+    time = 0.0
+    for samples, aborted in waits:
+        states = [(0.0, 0.0, 1.2)] + [(VDD, 0.0, value) for value in samples]
+        states.append((0.0, 0.0, 1.2) if aborted else (VDD, VDD, 0.5))
+        states.append((0.0, 0.0, 1.2))
+        for fb, pad, out in states:
+            columns["time"].append(time)
+            columns["v(vdd)"].append(VDD)
+            columns["v(xdut.xsw.g_fb)"].append(fb)
+            columns["v(xdut.xsw.g_pad)"].append(pad)
+            columns["v(xdut.out)"].append(out)
+            columns["v(xdut.inp)"].append(0.5)
+            time += 50e-9
+    return columns
+
+
+def wait_figures(waits):
+    columns = wait_table(waits)
+    return pad_wait(columns["time"], columns, columns["v(vdd)"])
+
+
+def test_wait_excursion_counts_after_out_reaches_the_input():
+    print("out slews from 2.6 V to 0.5 V and undershoots by 45 mV")
+    figures = wait_figures([([2.6, 1.5, 0.455, 0.49, 0.5], False), ([0.0, 0.3, 0.5, 0.5], False)])
+    assert figures["pad_wait0_excursion_mv"] == pytest.approx(45.0)
+    assert figures["pad_wait1_excursion_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["wait_excursion_mv"] == pytest.approx(45.0)
+    assert figures["pad_wait0_ns"] == pytest.approx(250.0)
+    assert figures["pad_wait_min_ns"] == pytest.approx(200.0)
+
+
+def test_wait_ringing_reads_its_peak():
+    print("out rings 200 mV about the input before sw_pad closes")
+    figures = wait_figures([([0.0, 0.7, 0.3, 0.65, 0.4, 0.55], False), ([0.5, 0.5], False)])
+    assert figures["wait_excursion_mv"] == pytest.approx(200.0)
+    assert figures["pad_wait0_left_mv"] == pytest.approx(50.0)
+
+
+def test_worst_wait_in_either_order():
+    print("excursions of 10 and 30 mV in both orders")
+    small = ([1.0, 0.49, 0.5], False)
+    large = ([1.0, 0.47, 0.5], False)
+    for waits in ([small, large], [large, small]):
+        assert wait_figures(waits)["wait_excursion_mv"] == pytest.approx(30.0)
+
+
+def test_wait_ended_by_sw_fb_is_not_a_pad_wait():
+    print("sw_fb opens again before sw_pad closes")
+    figures = wait_figures([([1.0, 0.2, 0.5], True), ([1.0, 0.49, 0.5], False), ([1.0, 0.48, 0.5], False)])
+    assert figures["wait_excursion_mv"] == pytest.approx(20.0)
+    assert "pad_wait2_ns" not in figures
+
+
+def test_fewer_than_two_pad_waits_fail():
+    with pytest.raises(MeasureError):
+        wait_figures([([1.0, 0.5], False), ([1.0, 0.5], True)])
+
+
+def test_missing_pad_gate_fails():
+    columns = wait_table([([1.0, 0.5], False), ([1.0, 0.5], False)])
+    del columns["v(xdut.xsw.g_pad)"]
+    with pytest.raises(MeasureError):
+        pad_wait(columns["time"], columns, columns["v(vdd)"])
 
 
 def test_missing_table_exits_non_zero(tmp_path, run_module):

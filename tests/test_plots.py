@@ -54,3 +54,42 @@ def test_step_plot_is_small(tmp_path):
 def test_model_plot_without_runs_fails(tmp_path):
     with pytest.raises(plots.PlotError, match="no model run"):
         plots.plot_model(str(tmp_path / "none*"), tmp_path / "model.png")
+
+
+def write_loop_tables(folder, names):
+    """Voltage and current runs of a two-pole loop, as the loop bench writes them without the board."""
+    frequencies = [1e3 * 10 ** (k / 20) for k in range(121)]
+    for name in names:
+        voltage = ["frequency tv_re tv_im"]
+        current = ["frequency ri_re ri_im"]
+        for f in frequencies:
+            loop = 1e4 / ((1 + 1j * f / 1e3) * (1 + 1j * f / 30e6))
+            u = 0.3 + 2e-9j * f
+            a = loop * (1 + u)
+            tv, ti = a + u, (1 + a) / u
+            voltage.append(f"{f:.9e} {tv.real:.9e} {tv.imag:.9e}")
+            current.append(f"{f:.9e} {ti.real:.9e} {ti.imag:.9e}")
+        (folder / f"{name}_v.txt").write_text("\n".join(voltage) + "\n")
+        (folder / f"{name}_i.txt").write_text("\n".join(current) + "\n")
+
+
+def test_open_loop_plot_from_both_runs(tmp_path):
+    print("loop gain without the board from the double injection tables")
+    write_loop_tables(tmp_path, ["loop_l1_c32_1.2", "loop_l2_c32_1.2", "loop_l2_c0_0.5"])
+    (tmp_path / "post.log").write_text("ugf_sw_pad_open_mhz = 9.5\npm_open_deg = 72.4\n")
+    out = tmp_path / "open.png"
+    plots.plot_loop_open(tmp_path, out)
+    assert 0 < out.stat().st_size < 80_000
+
+
+def test_open_loop_plot_without_its_current_run_fails(tmp_path):
+    write_loop_tables(tmp_path, ["loop_l2_c32_1.2"])
+    (tmp_path / "loop_l2_c32_1.2_i.txt").unlink()
+    (tmp_path / "post.log").write_text("pm_open_deg = 72.4\n")
+    with pytest.raises(plots.PlotError, match="no data"):
+        plots.plot_loop_open(tmp_path, tmp_path / "open.png")
+
+
+def test_open_loop_plot_without_tables_fails(tmp_path):
+    with pytest.raises(plots.PlotError, match="without the board"):
+        plots.plot_loop_open(tmp_path, tmp_path / "open.png")

@@ -3,7 +3,8 @@
 PUMOB is a trimmed, low-noise analog monitor buffer for a power-management chip, built as a hard macro on
 IHP SG13G2 with sg13_hv devices. A 4:1 transmission-gate mux picks one of four internal nodes (0.5 to
 1.8 V), and a unity-gain follower drives it onto the analog test pad, which is modelled as 20 pF behind
-50 ohm. The follower is built on a recycling folded cascode OTA with its current-control circuit. At
+50 ohm. The follower is built on a recycling folded cascode OTA with its current-control circuit and a
+9.6 pF MIM capacitance on its output, so it is stable with the pad unprobed or sw_pad open. At
 production test the follower is opened, both OTA inputs are tied to a 1.2 V common mode, and a six-step
 successive-approximation search in the control logic sets a 6-bit current DAC in the folding nodes until
 the OTA's offset is nulled. The analog side runs from 3.0 to 3.6 V and the logic from vdd_logic (1.08 to
@@ -28,10 +29,10 @@ the OTA's offset is nulled. The analog side runs from 3.0 to 3.6 V and the logic
 | Block | File | Function |
 |---|---|---|
 | pumob_bias | spice/pumob_bias.spice | Beta multiplier on rppd with start-up and power-down, bias lines for tail, sinks and cascodes, 1.2 V common mode in trim mode |
-| pumob_ota | spice/pumob_ota.spice | Recycling folded cascode with split PMOS pairs, NMOS cross mirrors (K = 3), sense pair and 8:1 steering mirrors, low-voltage PMOS cascoded mirror |
+| pumob_ota | spice/pumob_ota.spice | Recycling folded cascode with split PMOS pairs, NMOS cross mirrors (K = 3), sense pair and 2:1 steering mirrors, low-voltage PMOS cascoded mirror, MIM compensation on out |
 | pumob_trim_dac | spice/pumob_trim_dac.spice | 6-bit binary current DAC steering into fold_p or fold_n, standing sinks, half-step cell for trim mode |
 | pumob_mux | spice/pumob_mux.spice | Four hv transmission gates with break-before-make |
-| pumob_switches | spice/pumob_switches.spice | sw_fb, sw_cm_p, sw_cm_n and sw_pad with interlocked drivers |
+| pumob_switches | spice/pumob_switches.spice | sw_fb, sw_cm_p, sw_cm_n and sw_pad with interlocked drivers, sw_pad closing about 0.45 us after sw_fb |
 | pumob_schmitt | spice/pumob_schmitt.spice | Ratioed Schmitt inverter on the OTA output, powered in trim mode only, with a level-down stage |
 | pumob_level_up | spice/pumob_level_up.spice | vdd_logic to vdd level shifter with a reset input and a current-limited latch supply, twelve instances |
 | pumob_logic_ok | spice/pumob_logic_ok.spice | vdd-domain detector of vdd_logic, resets every level shifter while vdd_logic is absent and releases them where every one flips at once |
@@ -58,21 +59,26 @@ the OTA's offset is nulled. The analog side runs from 3.0 to 3.6 V and the logic
 ## Drawn core
 
 The OTA and its trim DAC (pumob_core) are drawn by one Magic script, layout/pumob_core.tcl, which places
-the kit's sg13_hv device generators in rows and wires them on Metal2 to Metal4. `make layout` writes
+the kit's sg13_hv device generators in rows and wires them on Metal2 to Metal4. The compensation
+capacitance is two 40 by 80 um MIM plates in a column beside the rows, clear of every strap, with its
+top plate taken to out on TopMetal1 and its Metal5 bottom plate on vss. The kit allows at most
+5625 um2 in one MIM. The core measures 139.1 by 292.8 um (40,728 um2). `make layout` writes
 build/layout/pumob_core.gds, which is never committed. `make extracted` takes Magic's capacitance-only
 extraction of that layout (`signoff extract`, with the schematic's net names) and merges the fingers of
-each device into one instance with tools/merge_fingers.py, which leaves 44 devices in place of 282 and
-keeps every capacitance. Every bench of signoff/pumob.toml simulates that merged extraction, and the
+each device into one instance with tools/merge_fingers.py, which leaves 44 transistors and the two MIM
+plates in place of 293 fingers and keeps every capacitance. Every bench of signoff/pumob.toml simulates that merged extraction, and the
 other blocks as schematics. The kit scales each device's mismatch with its whole w times l, so the
 merged netlist keeps the statistics of the drawn fingers.
 
 | Group | Placement |
 |---|---|
 | Input half-pairs xm1a, xm1b, xm2a, xm2b | one row of 16 fingers, ABCD DCBA ABCD DCBA, with a dummy at each end |
-| Sense pair xm9, xm10 | beside the input pairs in the same well, xm9 at both ends |
-| Steering mirrors xm7, xm8 | four rows crossed between rows, diodes in the centre row |
-| Cross mirrors xm3, xm4 and standing sinks | interleaved with their partners, dummies at the ends |
-| DAC unit sources | 63 units and the half-step unit, 3.2/4 um fingers, each bit spread about the array's centre line, in two halves with their own tie rings and dummy rows at the outer edges |
+| Sense pair xm9, xm10 | beside the input pairs in the same well, ABBA ABBA around shared sources |
+| Steering mirrors xm7, xm8 | three rows, outputs crossed between the outer rows, diodes ABBA in the centre row |
+| Cross mirrors xm3, xm4 | interleaved with their partners, dummies at the ends |
+| Standing sinks xk_p, xk_n | one row, PNNP three times, common centroid |
+| DAC unit sources | 63 units and the half-step unit, 4/4 um fingers, each bit spread about the array's centre line, in two halves with their own tie rings and dummy rows at the outer edges |
+| Compensation xcc | two MIM plates in parallel, in a column right of the rows |
 
 Every group is ringed by its substrate or well ties, and the ports are labelled on metal in the top
 cell. signoff/pumob_core.toml checks the layout on its own (DRC in the kit's decks, LVS and the row
