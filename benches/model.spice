@@ -18,9 +18,9 @@ xcore_f vdd 0 inp_f inn_f out_f vbp_f vbn_f vbnc_f vbpc_f trim_b_f d0_f d1_f d2_
 vin_f inp_f 0 1.2
 lfb_f out_f inn_f 1
 
-* OTA with its output held, normal mode, code 100000
+* OTA with its output held, code 100000, in normal mode unless trim_level is set
 xctl_o vdd 0 en_o en_b_o trim_o trim_b_o ch0_o ch1_o ch2_o ch3_o d0_o d1_o d2_o d3_o d4_o d5_o
-+ d0_b_o d1_b_o d2_b_o d3_b_o d4_b_o d5_b_o pumob_static_controls l_en=1 l_trim=0 l_ch=0 code=32
++ d0_b_o d1_b_o d2_b_o d3_b_o d4_b_o d5_b_o pumob_static_controls l_en=1 l_trim={trim_level} l_ch=0 code=32
 xbias_o vdd 0 en_o en_b_o trim_b_o vbp_o vbn_o vbnc_o vbpc_o vcm_o pumob_bias
 xcore_o vdd 0 inp_o inn_o out_o vbp_o vbn_o vbnc_o vbpc_o trim_b_o d0_o d1_o d2_o d3_o d4_o d5_o
 + d0_b_o d1_b_o d2_b_o d3_b_o d4_b_o d5_b_o pumob_core
@@ -102,4 +102,12 @@ alter @vinp_o[acmag] = 0
 alter @vout_o[acmag] = 1
 ac dec 40 10 1g
 wrdata model_yout.txt i(vout_o)
+
+* output admittance in trim mode, with the compensation switched out
+alterparam trim_level = 1
+reset
+alter @vout_o[acmag] = 1
+ac dec 40 10 1g
+wrdata model_yout_trim.txt i(vout_o)
+alterparam trim_level = 0
 .endc

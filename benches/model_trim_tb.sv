@@ -30,7 +30,7 @@ module pumob_model_trim_tb;
     // The open-loop output settles within a few microseconds of each edge. A 100 ns step prints the
     // same level at every trial as a 10 ns step, in a tenth of the time.
     pumob_model #(
-        .GM(P_GM), .ROUT(P_ROUT), .COUT(P_COUT), .A_FAST(P_A_FAST), .TAU_D(P_TAU_D), .TAU2(P_TAU2),
+        .GM(P_GM), .ROUT(P_ROUT), .COUT(P_COUT), .COUT_TRIM(P_COUT_TRIM), .A_FAST(P_A_FAST), .TAU_D(P_TAU_D), .TAU2(P_TAU2),
         .ISOURCE(P_ISOURCE), .ISINK(P_ISINK), .VOUT0(P_VOUT0), .VOS(P_VOS), .STEP(P_STEP), .HALF(P_HALF),
         .RPAD_SW(P_RPAD_SW), .VTRIP_UP(P_VTRIP_UP), .VTRIP_DN(P_VTRIP_DN), .VCM(P_VCM), .VDD(P_VDD),
         .DT_NS(100.0)

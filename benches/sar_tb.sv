@@ -50,7 +50,7 @@ module sar_tb;
     );
 
     pumob_model #(
-        .GM(P_GM), .ROUT(P_ROUT), .COUT(P_COUT), .A_FAST(P_A_FAST), .TAU_D(P_TAU_D), .TAU2(P_TAU2),
+        .GM(P_GM), .ROUT(P_ROUT), .COUT(P_COUT), .COUT_TRIM(P_COUT_TRIM), .A_FAST(P_A_FAST), .TAU_D(P_TAU_D), .TAU2(P_TAU2),
         .ISOURCE(P_ISOURCE), .ISINK(P_ISINK), .VOUT0(P_VOUT0), .VOS(0.0), .STEP(STEP), .HALF(HALF),
         .RPAD_SW(P_RPAD_SW), .VTRIP_UP(VTRIP_UP), .VTRIP_DN(VTRIP_DN), .VCM(P_VCM), .VDD(VDD), .DT_NS(DT_NS)
     ) model (

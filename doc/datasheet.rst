@@ -272,8 +272,8 @@ mux, and each mux channel waits for the other three and for a short closing dela
 function bench measured no overlap between any conflicting pair at any corner.
 
 The pad is released in trim mode and while disabled, so that a tester can drive or measure it. sw_pad
-closes about 0.45 us after sw_fb, a wait in which out slews its compensation capacitance from the rail
-at which the open-loop search left it and settles. The pad then moves from whatever level the tester
+closes about 0.6 us after sw_fb (at least 0.3 us at every corner), a wait in which out returns from
+the rail at which the open-loop search left it and settles. The pad then moves from whatever level the tester
 left on it to the channel's voltage. After enable the bias takes longer than the wait to start, so
 the pad closes while out is still rising and follows it until the startup figure.
 
@@ -297,10 +297,10 @@ Trim at 27 C.
 5. Program the result on trim_code.
 6. Clear trim_mode away from any rising edge of clk. The clock may then stop.
 
-The compensation capacitance stays on out in trim mode, so the open-loop output moves with a time
-constant of A0 Cc over Gm, about 30 us at tt. Within about 0.15 mV of a decision level (an estimate
-from that time constant) the output may not have crossed the Schmitt inverter's threshold by the
-clock edge, which widens the search's dead band by that much. The offset_trimmed row is taken with it.
+A transmission gate takes the compensation capacitance off out in trim mode, where it holds the level
+that out had, so the open-loop output decides within the half clock period as it would without it.
+When trim mode ends the gate closes and the capacitance shares its charge with out, which brings out
+back near its earlier level before sw_fb has closed.
 
 From trim_mode rising to trim_result takes 275 us at 20 kHz. In the trim bench trim_mode rises 25 us
 before the first edge, trim_result changes on the sixth edge, and trim_mode falls 30 us after it with
@@ -507,10 +507,12 @@ those of the netlist, and the currents those of the operating point at tt.
        keep their saturation voltage below the folding nodes with the cascode's margin.
    * - Load and compensation
      - 5 pF
-     - 9.6 pF MIM on out, and 20 pF behind 50 ohm
+     - 9.6 pF MIM on out through a 30/60 um transmission gate, and 20 pF behind 50 ohm
      - With out unloaded the crossover sits near 14 MHz at tt, and the follower keeps at least 55.5
        degrees of phase margin with sw_pad open or the pad bare at every corner.
-       With the board it reaches 5.47 MHz with 79.7 degrees at tt, and at least 4.54 MHz (ss_hot).
+       With the board it reaches 5.47 MHz with 79.7 degrees at tt, and at least 4.54 MHz (ss_hot). The
+       gate opens in trim mode, so that the open-loop decision is as fast as without the capacitance.
+       Its resistance, under 250 ohm, puts a zero far above the crossover.
 
 Model agreement
 ---------------

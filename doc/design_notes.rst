@@ -567,6 +567,30 @@ Compensation plate over the kit's MIM limit
    in one MIM device (MIM.g). The capacitance is two 40 by 80 um plates in parallel, in the schematic
    and in the drawn core, beside the rows so that no Metal5 plate lies over the folding nodes' straps.
 
+Search bench failed with the compensation on out in trim mode
+   With the 9.6 pF left on out in trim mode, the CI run of 3950eae failed sar_bench with 230 failures
+   at tt. The model's open-loop output has a time constant of A0 times its capacitance over Gm, tens
+   of us, so with the offset placed 0.3 of a step from a decision it was still between the Schmitt
+   trips at the sixth edge (1.25 to 1.62 V). The transistors showed the same dead band: the worst
+   trimmed offset rose to 0.649 mV (ss_hot, 3.6 V, sample 19) from 0.39 mV. A 30/60 um transmission
+   gate, driven from trim_b and a minimum inverter inside the OTA, now takes the capacitance off out in
+   trim mode, where it holds its level, and the model switches its output capacitance from COUT to
+   COUT_TRIM (a third block run, the output admittance in trim mode) and shares the held charge when
+   trim mode ends. The gate's resistance in series with the capacitance also raised the margin without
+   the board, from 56.6 to 60.2 degrees at ff_hot (schematic loop bench).
+
+Pad wait short at ff_hot
+   With 400 kohm into 1.6 pF the pad wait was 256 ns at ff_hot against at least 300 ns, and 715 ns at
+   ss_cold (CI run of 3950eae). The rhigh resistor is now 0.5/192 um, about 530 kohm, which gives
+   340 ns at ff_hot (schematic function bench).
+
+Pad wait excursion read the input's own settling
+   The first excursion figure measured out against the follower's input from the moment out first
+   reached it. At trim exit the input itself falls from the common mode through out as sw_cm_p opens
+   and the channel closes, so at ff_hot the figure read 249 mV of input settling, not ringing. Out is
+   now held to the input's level at the end of the wait, from the moment it first reaches that level,
+   and the same run reads 41 mV.
+
 Pad closes before the follower is up after enable
    The pad wait of 0.45 us covers the trim exit, where out slews from a rail and settles in about
    0.25 us. At enable the bias starts in about 1.3 us, so when sw_pad closes out is still about

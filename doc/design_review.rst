@@ -151,14 +151,16 @@ waveforms. It was changed for every finding below, and no limit was eased.
    * - L7
      - sw_pad closed at once when trim mode ended, with the open-loop output still at a rail.
      - minor
-     - sw_pad closes only after sw_fb, through a delay of 60 kohm into 1.6 pF (about 100 ns), which
-       outlasts the follower's return from the rail.
+     - sw_pad closes only after sw_fb, through a delay of 530 kohm into 1.6 pF (about 0.6 us at tt
+       since the compensation on out, 60 kohm and about 100 ns before), which outlasts the follower's return
+       from the rail.
      - function bench figure pad_excursion_mv
    * - L8
      - The current-control path rolls off below the unity-gain frequency (Gm 0.98 mS at 10 kHz and
        0.74 mS at 6 MHz at tt), which a comment denied.
      - minor
-     - The roll-off is stated beside the sense pair and steering devices.
+     - The roll-off is stated beside the sense pair and steering devices. With the 2:1 steering mirrors
+       at 5 uA the path's pole lies far above the crossover (1.09 mS at 10 kHz, 1.06 mS at 6 MHz).
      - loop bench figures gm_10k_ms, gm_6meg_ms and the pole figures
 
 Review of the landed macro
@@ -203,9 +205,9 @@ sign-off run. The plan was changed for every finding, and no limit was eased.
        with the pad unprobed a 100 mV step starts a sustained oscillation at tt, ss_cold and ff_hot.
      - serious
      - 9.6 pF of MIM on out, in the drawn core, and the tail raised from 60 to 80 uA so that the
-       unity-gain frequency with the board stays above 4.5 MHz. sw_pad waits about 0.45 us after sw_fb,
-       over out's slew and settling after trim mode. The compensation stays on out in trim mode, and the
-       trim rows carry its slower open-loop decision.
+       unity-gain frequency with the board stays above 4.5 MHz. sw_pad waits about 0.6 us after sw_fb,
+       over out's slew and settling after trim mode. A transmission gate takes the capacitance off out in
+       trim mode, so that the open-loop decision keeps its speed.
      - row phase_margin_open (the loop bench with sw_pad open and with sw_pad closed onto a bare pad,
        at least 45 degrees), with the planted fault compensation_disconnected; rows pad_wait and
        pad_wait_excursion (function bench, at every enable and trim exit)

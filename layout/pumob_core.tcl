@@ -112,12 +112,19 @@ set pcascode_n [segment 12 1 pm_n [lrepeat 2 {out vbpc}]]
 set tail [segment 20 2 vdd [lrepeat 8 {tail vbp}]]
 set stail [segment 20 2 vdd [list {stail vbp}]]
 
+# compensation switch xcc_n, xcc_p and its inverter xcc_in, xcc_ip
+set switch_n [segment 7.5 0.45 cc_top [lrepeat 2 {out trim_b}]]
+set switch_p [segment 15 0.4 cc_top [lrepeat 2 {out cc_trim}]]
+set inverter_n [segment 1 0.45 vss [list {cc_trim trim_b}]]
+set inverter_p [segment 2 0.4 vdd [list {cc_trim trim_b}]]
+
 # DAC steering switches, one pair a bit around its source
 set switches {}
 foreach bit {0 1 2 3 4 5} w {1 1 1 2 4 8} {
     lappend switches [list $w 0.5 [list fold_n s$bit fold_p] [list d${bit}_b d$bit]]
 }
 lappend switches [list 1 0.5 {fold_p sh} {trim_b}]
+lappend switches $switch_p $inverter_p
 
 # DAC unit array, 4u/4u units
 # Bits 1 to 5 are two-finger units placed as mirror pairs, bit 1 on the centre line. Bit 0 and
@@ -138,7 +145,7 @@ set groups [list \
     [list nmos vss [list [list $steer_78] [list $steer_dummy $steer_diodes $steer_dummy] [list $steer_87]]] \
     [list nmos vss [list [list $sinks]]] \
     [list nmos vss [list [list $cross]]] \
-    [list nmos vss [list [list $cascode_p $cascode_n]]] \
+    [list nmos vss [list [list $cascode_p $cascode_n $switch_n $inverter_n]]] \
     [list pmos tail [list [list $input_pairs $sense_pair]]] \
     [list pmos vdd [list $switches]] \
     [list pmos vdd [list [list $pcascode_p $pcascode_n $mirror $pcascode_n $pcascode_p]]] \
@@ -377,7 +384,7 @@ foreach net $strap_nets {
 # compensation capacitor xcc
 # Draw xcc as two 40u x 80u plates in parallel, because one plate of 80u x 80u is larger than the
 # kit allows for one MIM device (MIM.g, 5625 um2). The column stands right of the rows, clear of
-# the straps; its top plate is PLUS (out) and its Metal5 bottom plate MINUS (vss).
+# the straps; its top plate is PLUS (cc_top) and its Metal5 bottom plate MINUS (vss).
 load pumob_core_cap_cmim
 box values 0 0 0 0
 sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] {w 40 l 80 ny 2 doports 0}]
@@ -389,26 +396,26 @@ load pumob_core
 select top cell
 set array_right [expr {[lindex [box values] 2] / 200.0}]
 
-# place it below the highest out track, with a gap for the vss stack on its left
-set out_key ""
-foreach key [dict get $net_tracks out] {
-    if {$out_key eq "" || $track($key) > $track($out_key)} {set out_key $key}
+# place it below the highest cc_top track, with a gap for the vss stack on its left
+set top_key ""
+foreach key [dict get $net_tracks cc_top] {
+    if {$top_key eq "" || $track($key) > $track($top_key)} {set top_key $key}
 }
-set out_y $track($out_key)
+set top_y $track($top_key)
 set cap_x [grid [expr {$array_right + $cap_gap + $cap_half_width}]]
-set cap_y [grid [expr {$out_y - 1.15 - $cap_half_height}]]
+set cap_y [grid [expr {$top_y - 1.15 - $cap_half_height}]]
 box values [expr {round($cap_x * 200)}] [expr {round($cap_y * 200)}] [expr {round($cap_x * 200)}] [expr {round($cap_y * 200)}]
 getcell pumob_core_cap_cmim child 0 0
 select clear
 
-# top plate up to the out track: TopMetal1, TopVia1, Metal5, Via4, Metal4, Via3
-paint_box m6 [expr {$cap_x - 0.82}] [expr {$cap_y + $cap_half_height - 0.3}] [expr {$cap_x + 0.82}] [expr {$out_y + 0.82}]
-paint_box m5 [expr {$cap_x - 1.6}] [expr {$out_y - 0.55}] [expr {$cap_x + 0.6}] [expr {$out_y + 0.55}]
-paint_box m4 [expr {$cap_x - 2.3}] [expr {$out_y - 0.3}] [expr {$cap_x - 1.0}] [expr {$out_y + 0.3}]
-paint_box via5 [expr {$cap_x - 0.4}] [expr {$out_y - 0.4}] [expr {$cap_x + 0.4}] [expr {$out_y + 0.4}]
-via via4 [expr {$cap_x - 1.3}] $out_y
-via via3 [expr {$cap_x - 2.0}] $out_y
-lappend track_x($out_key) [expr {$cap_x - 2.0}]
+# top plate up to the cc_top track: TopMetal1, TopVia1, Metal5, Via4, Metal4, Via3
+paint_box m6 [expr {$cap_x - 0.82}] [expr {$cap_y + $cap_half_height - 0.3}] [expr {$cap_x + 0.82}] [expr {$top_y + 0.82}]
+paint_box m5 [expr {$cap_x - 1.6}] [expr {$top_y - 0.55}] [expr {$cap_x + 0.6}] [expr {$top_y + 0.55}]
+paint_box m4 [expr {$cap_x - 2.3}] [expr {$top_y - 0.3}] [expr {$cap_x - 1.0}] [expr {$top_y + 0.3}]
+paint_box via5 [expr {$cap_x - 0.4}] [expr {$top_y - 0.4}] [expr {$cap_x + 0.4}] [expr {$top_y + 0.4}]
+via via4 [expr {$cap_x - 1.3}] $top_y
+via via3 [expr {$cap_x - 2.0}] $top_y
+lappend track_x($top_key) [expr {$cap_x - 2.0}]
 
 # bottom plate to the vss track that reaches furthest right beside it
 set vss_key ""

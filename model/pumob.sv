@@ -5,7 +5,8 @@ module pumob_model #(
     // follower, from the OTA's block runs
     parameter real GM       = 0.0,    // small-signal transconductance (S)
     parameter real ROUT     = 0.0,    // output resistance (ohm)
-    parameter real COUT     = 0.0,    // capacitance of the output node (F)
+    parameter real COUT     = 0.0,    // capacitance of the output node, compensation included (F)
+    parameter real COUT_TRIM = 0.0,   // the same in trim mode, with the compensation switched out (F)
     parameter real A_FAST   = 0.0,    // share of the current that reaches the output without the mirror doublet
     parameter real TAU_D    = 0.0,    // doublet's pole, on the rest of the current (s)
     parameter real TAU2     = 0.0,    // non-dominant pole, on the whole output current (s)
@@ -53,16 +54,20 @@ module pumob_model #(
     real vp, vn, vd, offset;
     real target, mirrored, current;
     real pad_cap;
+    real held, node_cap;
+    logic was_trim;
     real a11, a12, a22, b1, b2, det, rs;
     logic normal;
 
     initial begin
-        if (GM <= 0 || ROUT <= 0 || COUT <= 0 || TAU2 <= 0 || TAU_D <= 0 || A_FAST <= 0 || A_FAST > 1 ||
+        if (GM <= 0 || ROUT <= 0 || COUT <= 0 || COUT_TRIM <= 0 || COUT_TRIM > COUT || TAU2 <= 0 || TAU_D <= 0 || A_FAST <= 0 || A_FAST > 1 ||
             ISOURCE <= 0 || ISINK <= 0 ||
             STEP == 0 || RPAD_SW <= 0 || VDD <= 0 || VOUT0 <= 0 || VCM <= 0 || VTRIP_DN <= 0 ||
             VTRIP_UP <= VTRIP_DN)
             $fatal(1, "pumob_model: a parameter is missing or out of range");
         out = VOUT0;
+        held = VOUT0;
+        was_trim = 1'b0;
         pad_cap = 0.0;
         pad = 0.0;
         current = 0.0;
@@ -99,10 +104,16 @@ module pumob_model #(
         mirrored = (mirrored + (1.0 - A_FAST) * target * DT / TAU_D) / (1.0 + DT / TAU_D);
         current = (current + (A_FAST * target + mirrored) * DT / TAU2) / (1.0 + DT / TAU2);
 
+        // reconnect the compensation after trim mode, sharing its held charge with out
+        if (was_trim && !trim)
+            out = (COUT_TRIM * out + (COUT - COUT_TRIM) * held) / COUT;
+        was_trim = trim;
+        node_cap = trim ? COUT_TRIM : COUT;
+
         // solve the output and pad nodes by backward Euler
         rs = RPAD_SW + RLOAD;
-        a11 = COUT / DT + 1.0 / ROUT;
-        b1 = COUT / DT * out + current + VOUT0 / ROUT;
+        a11 = node_cap / DT + 1.0 / ROUT;
+        b1 = node_cap / DT * out + current + VOUT0 / ROUT;
         if (normal) begin
             a11 = a11 + 1.0 / rs;
             a12 = -1.0 / rs;
@@ -123,6 +134,8 @@ module pumob_model #(
             out = VDD;
         if (out < 0.0)
             out = 0.0;
+        if (!trim)
+            held = out;
 
         // compare with hysteresis, low while unpowered
         if (!(en & trim))

@@ -131,14 +131,17 @@ def pad_waits(times, columns, supply):
 
 
 def wait_excursion(times, out, inp, start, end):
-    """Largest distance of out from the follower's input after out first reaches it in a wait, and
-    the distance left when sw_pad closes."""
-    error = [o - i for time, o, i in zip(times, out, inp) if start <= time < end]
-    if len(error) < 2:
+    """Largest distance of out from the input's level at the end of a wait, after out first reaches
+    that level, and out's distance from the input when sw_pad starts to close. The input itself moves
+    early in the wait, as sw_cm_p opens and the channel closes, so out is held to its final level."""
+    kept = [(o, i) for time, o, i in zip(times, out, inp) if start <= time < end]
+    if len(kept) < 2:
         raise MeasureError(f"the pad wait from {start * 1e6:.3f} us holds fewer than two samples")
+    final = kept[-1][1]
+    error = [o - final for o, i in kept]
     reached = next((k for k in range(1, len(error)) if (error[k - 1] > 0) != (error[k] > 0)), None)
     beyond = 0.0 if reached is None else max(abs(e) for e in error[reached:])
-    return beyond, abs(error[-1])
+    return beyond, abs(kept[-1][0] - kept[-1][1])
 
 
 def pad_wait(times, columns, supply):

@@ -107,8 +107,10 @@ def worst_loop(text, read=table):
             board.append((ugf, margin, code, vin))
         else:
             name = f"loop_l{load}_c{code}_{vin:g}"
-            loop = middlebrook(read(f"{name}_v.txt"), read(f"{name}_i.txt"))
-            for f, margin in crossings(loop):
+            found = crossings(middlebrook(read(f"{name}_v.txt"), read(f"{name}_i.txt")))
+            tag = f"c{code}_{vin:g}".replace(".", "v")
+            figures[f"pm_{UNLOADED[load]}_deg_{tag}"] = min(margin for f, margin in found)
+            for f, margin in found:
                 unloaded.append((margin, f, load, code, vin))
     if not board:
         raise MeasureError("no point with the board's load")

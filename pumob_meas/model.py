@@ -113,7 +113,7 @@ def schmitt_trips(columns):
     return crossings[0][1], crossings[1][1]
 
 
-def parameters(text, gm_table, yout_table, schmitt_table, vdd):
+def parameters(text, gm_table, yout_table, yout_trim_table, schmitt_table, vdd):
     """Model parameters from the block runs' printed points and tables."""
     points = once(text, POINTS)
     frequency, gm = read_ac(gm_table)
@@ -130,6 +130,9 @@ def parameters(text, gm_table, yout_table, schmitt_table, vdd):
     # output capacitance at 100 kHz, where the conductance is still the low-frequency one
     index = int(numpy.argmin(abs(frequency_y - 1e5)))
     found["COUT"] = admittance[index].imag / (2 * math.pi * frequency_y[index])
+    frequency_t, admittance_t = read_ac(yout_trim_table, sign=-1.0)
+    index = int(numpy.argmin(abs(frequency_t - 1e5)))
+    found["COUT_TRIM"] = admittance_t[index].imag / (2 * math.pi * frequency_t[index])
 
     # fit the doublet and second pole up to three times the loop's crossover
     crossover = found["GM"] / (2 * math.pi * (CLOAD + found["COUT"]))
@@ -145,7 +148,9 @@ def parameters(text, gm_table, yout_table, schmitt_table, vdd):
     found["VTRIP_UP"], found["VTRIP_DN"] = schmitt_trips(read_table(schmitt_table))
     found["VCM"] = points["model_vcm"]
     found["VDD"] = vdd
-    for name in ("COUT", "ISOURCE", "ISINK", "RPAD_SW"):
+    if found["COUT_TRIM"] > found["COUT"]:
+        raise MeasureError("the output capacitance in trim mode exceeds the normal mode's")
+    for name in ("COUT", "COUT_TRIM", "ISOURCE", "ISINK", "RPAD_SW"):
         if found[name] <= 0:
             raise MeasureError(f"{name} is {found[name]:.4g}, not positive")
     return found
@@ -160,10 +165,10 @@ def settle_body():
 def block_parameters(folder, vdd):
     """Run the block decks at the corner of $SIGNOFF_HEADER and return the model's parameters."""
     text = ngspice(folder, "model_blocks", [f".include {Path(BLOCKS).resolve()}"],
-                   keep=("model_gm.txt", "model_yout.txt"))
+                   keep=("model_gm.txt", "model_yout.txt", "model_yout_trim.txt"))
     ngspice(folder, "model_schmitt", [f".include {Path(SCHMITT).resolve()}"], keep=("model_schmitt.txt",))
     return parameters(text, (folder / "model_gm.txt").read_text(), (folder / "model_yout.txt").read_text(),
-                      (folder / "model_schmitt.txt").read_text(), vdd)
+                      (folder / "model_yout_trim.txt").read_text(), (folder / "model_schmitt.txt").read_text(), vdd)
 
 
 def write_header(folder, found):

@@ -1,5 +1,5 @@
 * PUMOB recycling folded cascode OTA
-.subckt pumob_ota vdd vss inp inn out fold_p fold_n vbp vbnc vbpc
+.subckt pumob_ota vdd vss inp inn out fold_p fold_n vbp vbnc vbpc trim_b
 
 * tail
 * 16 bias units, 80 uA, for the extra Gm that the compensation capacitance needs with the board;
@@ -58,7 +58,17 @@ xm7n out vbpc pm_n vdd sg13_hv_pmos w=96u l=1u ng=8 as=21.84p ad=18.24p ps=123.6
 * margin, so the follower is stable with sw_pad open or an unprobed pad. With the board it adds to the
 * 20 pF, and the larger tail keeps the unity-gain frequency above 4.5 MHz at ss_hot. Two 40/80 um
 * plates, since the kit allows at most 5625 um2 in one MIM.
-xcc_a out vss cap_cmim w=40u l=80u
-xcc_b out vss cap_cmim w=40u l=80u
+xcc_a cc_top vss cap_cmim w=40u l=80u
+xcc_b cc_top vss cap_cmim w=40u l=80u
+
+* compensation switch
+* Open in trim mode, so that the open-loop output decides within the half clock period, and the
+* capacitance holds the level it had. 30u/60u keeps it under 250 ohm at ss_hot, where its
+* resistance times Gm stays near 0.3 and its zero lies far above the crossover.
+xcc_n out trim_b cc_top vss sg13_hv_nmos w=30u l=0.45u ng=4 as=7.95p ad=5.7p ps=47.12u pd=31.52u
+xcc_p out cc_trim cc_top vdd sg13_hv_pmos w=60u l=0.4u ng=4 as=15.9p ad=11.4p ps=92.12u pd=61.52u
+* minimum inverter for the PMOS gate
+xcc_in cc_trim trim_b vss vss sg13_hv_nmos w=2u l=0.45u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+xcc_ip cc_trim trim_b vdd vdd sg13_hv_pmos w=4u l=0.4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
 .ends

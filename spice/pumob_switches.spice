@@ -85,12 +85,12 @@ Xpad_p0 normal_b_inv normal_b vdd vdd sg13_hv_pmos w=2u l=0.40u ng=1 as=0.68p ad
 
 * close delay
 * The open-loop search leaves out at a rail, so the pad waits until sw_fb has closed and out has
-* slewed its compensation capacitance back and settled, about 0.25 us at tt. pad_delay charges
-* through 400 kohm into 1.6 pF to the long inverter's threshold, about 0.45 us, and opens at once
-* through the wide pull-down.
+* settled, at most about 0.1 us after the compensation's held charge has brought it back. pad_delay
+* charges through 530 kohm into 1.6 pF to the long inverter's threshold, about 0.6 us at tt and at
+* least 0.3 us at ff_hot, and opens at once through the wide pull-down.
 Xdly_up pad_rtop pad_ready_b vdd vdd sg13_hv_pmos w=1u l=0.40u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* rhigh, 400 kohm
-Xdly_r pad_rtop pad_delay vss rhigh w=0.5u l=144u
+* rhigh, 530 kohm
+Xdly_r pad_rtop pad_delay vss rhigh w=0.5u l=192u
 * 1.6 pF MIM
 Xdly_c pad_delay vss cap_cmim w=32u l=32u
 * resets the delay within a few ns

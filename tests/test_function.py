@@ -225,6 +225,15 @@ def test_wait_ringing_reads_its_peak():
     assert figures["pad_wait0_left_mv"] == pytest.approx(50.0)
 
 
+def test_wait_excursion_against_the_settled_input():
+    print("the input falls through out early in the wait, and out then settles with 10 mV of undershoot")
+    columns = wait_table([([0.53, 0.7, 0.52, 0.49, 0.5], False), ([1.0, 0.5], False)])
+    moving = [1.2, 1.4, 0.9, 0.5, 0.5, 0.5, 0.5]
+    columns["v(xdut.inp)"][:len(moving)] = moving
+    figures = pad_wait(columns["time"], columns, columns["v(vdd)"])
+    assert figures["pad_wait0_excursion_mv"] == pytest.approx(10.0)
+
+
 def test_worst_wait_in_either_order():
     print("excursions of 10 and 30 mV in both orders")
     small = ([1.0, 0.49, 0.5], False)

@@ -126,6 +126,8 @@ def test_unloaded_margin_of_a_two_pole_loop():
     assert figures["pm_sw_pad_open_deg"] == pytest.approx(margin_of(STABLE[2]), abs=0.05)
     assert figures["pm_open_deg"] == pytest.approx(margin_of(STABLE[2]), abs=0.05)
     assert figures["pm_open_load"] == 2
+    assert figures["pm_sw_pad_open_deg_c0_0v5"] == figures["pm_sw_pad_open_deg"]
+    assert figures["pm_bare_pad_deg_c0_0v5"] == figures["pm_bare_pad_deg"]
     assert figures["ugf_bare_pad_mhz"] == pytest.approx(10.0 * 30 / (30 ** 2 + 10 ** 2) ** 0.5 * 1.0, rel=0.1)
 
 

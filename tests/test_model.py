@@ -124,15 +124,17 @@ def block_tables():
     gm = ac_table(frequency, doublet_gm(frequency, 1e-3, 0.75, 2e6, 50e6))
     admittance = 1 / 10e6 + 2j * numpy.pi * frequency * 0.1e-12
     yout = ac_table(frequency, admittance, sign=-1.0)
-    return gm, yout, schmitt_table(1.3, 1.15)
+    yout_trim = ac_table(frequency, 1 / 10e6 + 2j * numpy.pi * frequency * 0.03e-12, sign=-1.0)
+    return gm, yout, yout_trim, schmitt_table(1.3, 1.15)
 
 
 def test_parameters_from_known_points():
-    gm, yout, schmitt = block_tables()
-    found = model.parameters(POINTS_LOG, gm, yout, schmitt, 3.3)
+    gm, yout, yout_trim, schmitt = block_tables()
+    found = model.parameters(POINTS_LOG, gm, yout, yout_trim, schmitt, 3.3)
     assert found["GM"] == pytest.approx(1e-3, rel=1e-3)
     assert found["ROUT"] == pytest.approx(10e6, rel=1e-3)
     assert found["COUT"] == pytest.approx(0.1e-12, rel=0.02)
+    assert found["COUT_TRIM"] == pytest.approx(0.03e-12, rel=0.02)
     assert found["VOS"] == pytest.approx(0.4e-3)
     assert found["STEP"] == pytest.approx(0.7e-3)
     assert found["HALF"] == pytest.approx(-0.34e-3)
@@ -143,20 +145,27 @@ def test_parameters_from_known_points():
 
 
 def test_point_printed_twice_fails():
-    gm, yout, schmitt = block_tables()
+    gm, yout, yout_trim, schmitt = block_tables()
     with pytest.raises(MeasureError):
-        model.parameters(POINTS_LOG + "model_vcm = 1.2\n", gm, yout, schmitt, 3.3)
+        model.parameters(POINTS_LOG + "model_vcm = 1.2\n", gm, yout, yout_trim, schmitt, 3.3)
 
 
 def test_missing_point_fails():
-    gm, yout, schmitt = block_tables()
+    gm, yout, yout_trim, schmitt = block_tables()
     text = POINTS_LOG.replace("model_i_sink = 0.9e-04\n", "")
     with pytest.raises(MeasureError):
-        model.parameters(text, gm, yout, schmitt, 3.3)
+        model.parameters(text, gm, yout, yout_trim, schmitt, 3.3)
+
+
+def test_trim_capacitance_above_normal_fails():
+    print("the compensation switched out must lower the output capacitance, not raise it")
+    gm, yout, yout_trim, schmitt = block_tables()
+    with pytest.raises(MeasureError):
+        model.parameters(POINTS_LOG, gm, yout_trim, yout, schmitt, 3.3)
 
 
 # the model's own step
-LINEAR = {"GM": 1e-3, "ROUT": 1e12, "COUT": 1e-15, "A_FAST": 1.0, "TAU_D": 1e-9, "TAU2": 1e-12,
+LINEAR = {"GM": 1e-3, "ROUT": 1e12, "COUT": 1e-15, "COUT_TRIM": 1e-15, "A_FAST": 1.0, "TAU_D": 1e-9, "TAU2": 1e-12,
           "ISOURCE": 1.0, "ISINK": 1.0, "VOUT0": 1.2, "VOS": 0.0, "STEP": 0.7e-3, "HALF": -0.35e-3,
           "RPAD_SW": 1e-3, "VTRIP_UP": 1.3, "VTRIP_DN": 1.15, "VCM": 1.2, "VDD": 3.3}
 
@@ -611,3 +620,12 @@ def test_ugf_with_a_missing_parameter_fails():
 def test_ugf_with_no_crossing_fails():
     with pytest.raises(MeasureError):
         model.unity_gain_hz({**LINEAR, "GM": 1e-15})
+
+
+def test_model_with_the_compensation_switched_out_matches(tmp_path):
+    print("9.6 pF more on out in normal mode, switched out in trim mode")
+    found = tt_parameters()
+    figures = compare_with_typical_table(tmp_path, COUT=found["COUT"] + 9.6e-12)
+    assert figures["trim_code_difference"] == 0
+    assert figures["trim_differences_off_decision"] == 0
+

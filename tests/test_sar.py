@@ -106,6 +106,22 @@ def test_search_bench_on_the_rtl(tmp_path):
     assert found["checks"] > 4900
 
 
+def test_search_bench_with_the_compensation_left_in_trim_mode_fails(tmp_path):
+    print("search testbench with 9.6 pF more on out in both modes, so trim mode decides slowly")
+    header = (CASES / "sar_parameters_tt" / "model_parameters.svh").read_text()
+    slow = tmp_path / "parameters"
+    slow.mkdir()
+    lines = []
+    for line in header.splitlines():
+        if line.startswith(("localparam real P_COUT =", "localparam real P_COUT_TRIM =")):
+            name, value = line.rstrip(";").split(" = ")
+            line = f"{name} = {float(value) + 9.6e-12:.9g};"
+        lines.append(line)
+    (slow / "model_parameters.svh").write_text("\n".join(lines) + "\n")
+    text = simulate("bench", ROOT, tmp_path, include=slow)
+    assert counts(text, BENCH)["failures"] > 0
+
+
 def test_search_bench_without_its_parameters_fails(tmp_path):
     with pytest.raises(MeasureError, match="iverilog"):
         simulate("bench", ROOT, tmp_path)

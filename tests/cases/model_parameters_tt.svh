@@ -1,6 +1,7 @@
 localparam real P_GM = 0.00097586163;
 localparam real P_ROUT = 13548048.2;
 localparam real P_COUT = 9.45368389e-14;
+localparam real P_COUT_TRIM = 9.45368389e-14;
 localparam real P_A_FAST = 0.735;
 localparam real P_TAU_D = 6.86386137e-08;
 localparam real P_TAU2 = 3.99779142e-09;

@@ -29,10 +29,10 @@ the OTA's offset is nulled. The analog side runs from 3.0 to 3.6 V and the logic
 | Block | File | Function |
 |---|---|---|
 | pumob_bias | spice/pumob_bias.spice | Beta multiplier on rppd with start-up and power-down, bias lines for tail, sinks and cascodes, 1.2 V common mode in trim mode |
-| pumob_ota | spice/pumob_ota.spice | Recycling folded cascode with split PMOS pairs, NMOS cross mirrors (K = 3), sense pair and 2:1 steering mirrors, low-voltage PMOS cascoded mirror, MIM compensation on out |
+| pumob_ota | spice/pumob_ota.spice | Recycling folded cascode with split PMOS pairs, NMOS cross mirrors (K = 3), sense pair and 2:1 steering mirrors, low-voltage PMOS cascoded mirror, MIM compensation on out, switched out in trim mode |
 | pumob_trim_dac | spice/pumob_trim_dac.spice | 6-bit binary current DAC steering into fold_p or fold_n, standing sinks, half-step cell for trim mode |
 | pumob_mux | spice/pumob_mux.spice | Four hv transmission gates with break-before-make |
-| pumob_switches | spice/pumob_switches.spice | sw_fb, sw_cm_p, sw_cm_n and sw_pad with interlocked drivers, sw_pad closing about 0.45 us after sw_fb |
+| pumob_switches | spice/pumob_switches.spice | sw_fb, sw_cm_p, sw_cm_n and sw_pad with interlocked drivers, sw_pad closing about 0.6 us after sw_fb |
 | pumob_schmitt | spice/pumob_schmitt.spice | Ratioed Schmitt inverter on the OTA output, powered in trim mode only, with a level-down stage |
 | pumob_level_up | spice/pumob_level_up.spice | vdd_logic to vdd level shifter with a reset input and a current-limited latch supply, twelve instances |
 | pumob_logic_ok | spice/pumob_logic_ok.spice | vdd-domain detector of vdd_logic, resets every level shifter while vdd_logic is absent and releases them where every one flips at once |
@@ -78,7 +78,7 @@ merged netlist keeps the statistics of the drawn fingers.
 | Cross mirrors xm3, xm4 | interleaved with their partners, dummies at the ends |
 | Standing sinks xk_p, xk_n | one row, PNNP three times, common centroid |
 | DAC unit sources | 63 units and the half-step unit, 4/4 um fingers, each bit spread about the array's centre line, in two halves with their own tie rings and dummy rows at the outer edges |
-| Compensation xcc | two MIM plates in parallel, in a column right of the rows |
+| Compensation xcc and its switch | two MIM plates in parallel, in a column right of the rows; the switch's NMOS beside the cascodes, its PMOS beside the DAC switches |
 
 Every group is ringed by its substrate or well ties, and the ports are labelled on metal in the top
 cell. signoff/pumob_core.toml checks the layout on its own (DRC in the kit's decks, LVS and the row
