@@ -18,10 +18,9 @@ xcore vdd 0 inp inn out vbp vbn vbnc vbpc trim_b d0 d1 d2 d3 d4 d5 d0_b d1_b d2_
 xsw vdd 0 en trim idle out fb inp pad vcm pumob_switches
 
 * loop broken by a series probe between the feedback switch and the inverting input
-* With the board, the probe's voltage alone gives the loop gain near crossover, since the inverting
-* input's impedance there is far above sw_fb's. Without the board the crossover is higher and the
-* gain is read up to 1 GHz, where the gate capacitance shunts the input, so those loads also inject a
-* current at the same point (iinj) and the post combines both runs (Middlebrook's double injection).
+* The probe's voltage ratio alone reads high wherever the input's gate capacitance shunts it against
+* sw_fb's resistance, above 50 MHz here. Every point therefore also injects a current at the same
+* place (iinj), and the post combines both runs (Middlebrook's double injection).
 vprobe inn fb dc 0 ac 1
 iinj 0 fb dc 0 ac 0
 
@@ -67,37 +66,24 @@ foreach c 0 32 63
     reset
     ac dec 40 1k 1g
     let loop = -v(fb)/v(inn)
-    let mag = db(loop)
-    let phase = 180/pi*cph(loop)
     echo "point_load = $l"
     echo "point_code = $c"
     echo "point_vin = $v"
-    if $l = 0
-      meas ac ugf when mag=0
-      meas ac phase_ugf find phase at=ugf
-      meas ac dc_db find mag at=1k
-      let p1db = dc_db - 3
-      meas ac pole1 when mag=p1db
-      echo "point_ugf_hz = $&ugf"
-      echo "point_phase_deg = $&phase_ugf"
-      echo "point_pole1_hz = $&pole1"
-      wrdata loop_l{$l}_c{$c}_{$v}.txt mag phase
-    else
-      * voltage run, then current run: -v(fb)/v(inn) and the ratio of the currents into sw_fb's side
-      * and into the input's side
-      let tv_re = real(loop)
-      let tv_im = imag(loop)
-      wrdata loop_l{$l}_c{$c}_{$v}_v.txt tv_re tv_im
-      alter @vprobe[acmag] = 0
-      alter @iinj[acmag] = 1
-      ac dec 40 1k 1g
-      let ri = (1 + i(vprobe)) / (-i(vprobe))
-      let ri_re = real(ri)
-      let ri_im = imag(ri)
-      wrdata loop_l{$l}_c{$c}_{$v}_i.txt ri_re ri_im
-      alter @vprobe[acmag] = 1
-      alter @iinj[acmag] = 0
-    end
+
+    * voltage run, then current run: -v(fb)/v(inn) and the ratio of the currents into sw_fb's side
+    * and into the input's side
+    let tv_re = real(loop)
+    let tv_im = imag(loop)
+    wrdata loop_l{$l}_c{$c}_{$v}_v.txt tv_re tv_im
+    alter @vprobe[acmag] = 0
+    alter @iinj[acmag] = 1
+    ac dec 40 1k 1g
+    let ri = (1 + i(vprobe)) / (-i(vprobe))
+    let ri_re = real(ri)
+    let ri_im = imag(ri)
+    wrdata loop_l{$l}_c{$c}_{$v}_i.txt ri_re ri_im
+    alter @vprobe[acmag] = 1
+    alter @iinj[acmag] = 0
 
     * transconductance at 10 kHz and 6 MHz
     if $l = 0 and $c = 32 and $v = 1.2

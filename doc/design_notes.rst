@@ -550,10 +550,11 @@ Loop gain above unity at 1 GHz without the board
    The first loop bench with sw_pad open read the loop gain from the probe's voltage alone, and at
    ss_hot and ss_cold it rose again above 50 MHz to +1.3 dB at 1 GHz. That voltage ratio is the loop
    gain plus sw_fb's resistance over the impedance of the inverting input, whose gate capacitance
-   shunts it at high frequency. The two loads without the board now also inject a current at the
-   probe, and the post combines both runs by Middlebrook's double injection. The margins it gives are
-   about 3 degrees under the voltage ratio's near the crossover (schematic runs at tt, ss_hot, ss_cold
-   and ff_hot).
+   shunts it at high frequency. Every point now also injects a current at the probe, and the post
+   combines both runs by Middlebrook's double injection. The margins without the board came out about
+   3 degrees under the voltage ratio's near the crossover (schematic runs at tt, ss_hot, ss_cold and
+   ff_hot), and with the board the unity-gain frequency about 1 % lower (5.39 against 5.43 MHz at tt on
+   the extracted core).
 
 Cascode 24 mV above saturation after the resize
    With the 80 uA tail and the 2:1 steering the NMOS cascode kept 24 mV at 0.5 V out at ff_hot

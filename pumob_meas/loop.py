@@ -4,7 +4,7 @@ import cmath
 import math
 import re
 
-from .logs import MeasureError, main, once, table, values
+from .logs import MeasureError, main, once, table
 
 # load 0 is the board behind sw_pad, 1 sw_pad closed onto a bare pad, 2 sw_pad open
 BOARD, UNLOADED = 0, {1: "bare_pad", 2: "sw_pad_open"}
@@ -91,24 +91,32 @@ def points(text):
     return found
 
 
+def first_pole(loop):
+    """Frequency at which the loop gain has fallen 3 dB below its value at the first frequency."""
+    freq, mag = loop["frequency"], loop["mag"]
+    level = mag[0] - 3.0
+    for i in range(len(freq) - 1):
+        if mag[i] > level >= mag[i + 1]:
+            t = (mag[i] - level) / (mag[i] - mag[i + 1])
+            return freq[i] * (freq[i + 1] / freq[i]) ** t
+    raise MeasureError("the loop gain never falls 3 dB below its low-frequency value")
+
+
 def worst_loop(text, read=table):
     figures = {}
     board, unloaded = [], []
     for load, code, vin, section in points(text):
+        name = f"loop_l{load}_c{code}_{vin:g}"
+        loop = middlebrook(read(f"{name}_v.txt"), read(f"{name}_i.txt"))
+        found = crossings(loop)
+        tag = f"c{code}_{vin:g}".replace(".", "v")
         if load == BOARD:
-            printed = [values(section, name) for name in ("point_ugf_hz", "point_phase_deg", "point_pole1_hz")]
-            if any(len(column) != 1 for column in printed):
-                raise MeasureError(f"the board point at code {code}, {vin:g} V is incomplete")
-            ugf, phase, pole = (column[0] for column in printed)
-            margin = phase_margin(phase)
-            tag = f"c{code}_{vin:g}".replace(".", "v")
-            figures[f"pole1_khz_{tag}"] = pole / 1e3
+            ugf = found[0][0]
+            margin = min(margin for f, margin in found)
+            figures[f"pole1_khz_{tag}"] = first_pole(loop) / 1e3
             figures[f"pole2_equiv_mhz_{tag}"] = second_pole(ugf, margin) / 1e6
             board.append((ugf, margin, code, vin))
         else:
-            name = f"loop_l{load}_c{code}_{vin:g}"
-            found = crossings(middlebrook(read(f"{name}_v.txt"), read(f"{name}_i.txt")))
-            tag = f"c{code}_{vin:g}".replace(".", "v")
             figures[f"pm_{UNLOADED[load]}_deg_{tag}"] = min(margin for f, margin in found)
             for f, margin in found:
                 unloaded.append((margin, f, load, code, vin))

@@ -6,7 +6,7 @@ import math
 import pytest
 
 from pumob_meas.logs import MeasureError
-from pumob_meas.loop import crossings, middlebrook, phase_margin, second_pole, worst_loop
+from pumob_meas.loop import crossings, first_pole, middlebrook, phase_margin, second_pole, worst_loop
 
 GM = "gm_10k_ms           =  9.755650e-01\ngm_6meg_ms          =  7.583640e-01\n"
 
@@ -14,13 +14,9 @@ GM = "gm_10k_ms           =  9.755650e-01\ngm_6meg_ms          =  7.583640e-01\n
 FREQUENCIES = [1e3 * 10 ** (k / 40) for k in range(241)]
 
 
-def log(points, gm=GM, unloaded=((1, 0, 0.5), (2, 0, 0.5))):
-    board = "\n".join(
-        f"point_load = 0\npoint_code = {code}\npoint_vin = {vin}\npoint_ugf_hz = {ugf}\n"
-        f"point_phase_deg = {phase}\npoint_pole1_hz = 1000\n"
-        for code, vin, ugf, phase in points)
-    others = "".join(f"point_load = {load}\npoint_code = {code}\npoint_vin = {vin}\n" for load, code, vin in unloaded)
-    return gm + board + others
+def log(points, gm=GM):
+    """The deck's point lines for (load, code, input level, loop) points."""
+    return gm + "".join(f"point_load = {load}\npoint_code = {code}\npoint_vin = {vin}\n" for load, code, vin, _ in points)
 
 
 def two_pole(f, gain=1e4, p1=1e3, p2=30e6):
@@ -44,19 +40,23 @@ def injection_tables(loop, ratio=lambda f: 0.3 + 2e-9j * f):
     return voltage, current
 
 
-def reader(loops):
-    """Tables of the unloaded points, keyed by load."""
+def reader(points):
+    """The voltage and current runs' tables of each point."""
     tables = {}
-    for load, loop in loops.items():
+    for load, code, vin, loop in points:
         voltage, current = injection_tables(loop)
-        tables[f"loop_l{load}_c0_0.5_v.txt"] = voltage
-        tables[f"loop_l{load}_c0_0.5_i.txt"] = current
+        tables[f"loop_l{load}_c{code}_{vin:g}_v.txt"] = voltage
+        tables[f"loop_l{load}_c{code}_{vin:g}_i.txt"] = current
 
     def read(name):
         if name not in tables:
             raise MeasureError(f"no table {name}")
         return tables[name]
     return read
+
+
+def run(points, **options):
+    return worst_loop(log(points, **options), reader(points))
 
 
 def margin_of(loop):
@@ -68,7 +68,16 @@ def margin_of(loop):
     return 180 + math.degrees(cmath.phase(loop(low)))
 
 
-STABLE = {1: two_pole, 2: lambda f: two_pole(f, p2=15e6)}
+def board(f):
+    """A loop with the board: 20 pF more on out, so a lower crossover."""
+    return two_pole(f, gain=3e3, p2=30e6)
+
+
+def open_loop(f):
+    return two_pole(f, p2=15e6)
+
+
+STABLE = [(0, 0, 0.5, board), (1, 0, 0.5, two_pole), (2, 0, 0.5, open_loop)]
 
 
 def test_margin_of_a_known_phase():
@@ -85,46 +94,67 @@ def test_second_pole_of_a_two_pole_loop():
 
 
 def test_worst_of_each_figure_in_either_order():
-    print("worst unity-gain frequency and margin at different points, both orders")
-    first = worst_loop(log([(0, 0.5, 6e6, -120.0), (63, 1.8, 5e6, -100.0)]), reader(STABLE))
-    second = worst_loop(log([(63, 1.8, 5e6, -100.0), (0, 0.5, 6e6, -120.0)]), reader(STABLE))
+    print("least unity-gain frequency and margin with the board at different points, both orders")
+
+    def slow(f):
+        return two_pole(f, gain=2.5e3, p2=60e6)
+
+    def weak(f):
+        return two_pole(f, gain=3e3, p2=6e6)
+
+    loads = STABLE[1:]
+    first = run([(0, 63, 1.8, slow), (0, 0, 0.5, weak), *loads])
+    second = run([(0, 0, 0.5, weak), (0, 63, 1.8, slow), *loads])
     for figures in (first, second):
-        assert figures["ugf_mhz"] == pytest.approx(5.0)
+        assert figures["ugf_mhz"] == pytest.approx(2.5, rel=0.01)
         assert figures["ugf_worst_code"] == 63
         assert figures["ugf_worst_vin"] == 1.8
-        assert figures["pm_deg"] == pytest.approx(60.0)
+        assert figures["pm_deg"] == pytest.approx(margin_of(weak), abs=0.05)
         assert figures["pm_worst_code"] == 0
         assert figures["pm_worst_vin"] == 0.5
-        assert "branch_min_ua" not in figures
+        # 3 dB under the gain at 1 kHz, which is already 3 dB under the 1 kHz pole's plateau
+        assert figures["pole1_khz_c0_0v5"] == pytest.approx(math.sqrt(3.0), rel=0.01)
 
 
 def test_incomplete_points_fail():
-    text = log([(0, 0.5, 6e6, -120.0)]).replace("point_phase_deg = -120.0\n", "")
+    text = log(STABLE).replace("point_vin = 0.5\n", "", 1)
     with pytest.raises(MeasureError):
         worst_loop(text, reader(STABLE))
 
 
-def test_garbled_number_fails():
+def test_garbled_point_fails():
+    text = log(STABLE).replace("point_code = 0", "point_code = 0x", 1)
     with pytest.raises(MeasureError):
-        worst_loop(log([(0, 0.5, "nan", -120.0)]), reader(STABLE))
+        worst_loop(text, reader(STABLE))
 
 
 def test_missing_transconductance_fails():
     with pytest.raises(MeasureError):
-        worst_loop(log([(0, 0.5, 6e6, -120.0)], gm=GM.splitlines()[0] + "\n"), reader(STABLE))
+        run(STABLE, gm=GM.splitlines()[0] + "\n")
 
 
 def test_garbled_transconductance_fails():
     with pytest.raises(MeasureError):
-        worst_loop(log([(0, 0.5, 6e6, -120.0)], gm=GM.replace("7.583640e-01", "failed")), reader(STABLE))
+        run(STABLE, gm=GM.replace("7.583640e-01", "failed"))
+
+
+def test_loop_without_a_dominant_pole_fails():
+    flat = {"frequency": FREQUENCIES, "mag": [40.0] * len(FREQUENCIES), "phase": [-90.0] * len(FREQUENCIES)}
+    with pytest.raises(MeasureError):
+        first_pole(flat)
+
+
+def test_missing_board_fails():
+    with pytest.raises(MeasureError):
+        run(STABLE[1:])
 
 
 def test_unloaded_margin_of_a_two_pole_loop():
     print("two-pole loops without the board, second pole at 30 and 15 MHz")
-    figures = worst_loop(log([(0, 0.5, 6e6, -120.0)]), reader(STABLE))
-    assert figures["pm_bare_pad_deg"] == pytest.approx(margin_of(STABLE[1]), abs=0.05)
-    assert figures["pm_sw_pad_open_deg"] == pytest.approx(margin_of(STABLE[2]), abs=0.05)
-    assert figures["pm_open_deg"] == pytest.approx(margin_of(STABLE[2]), abs=0.05)
+    figures = run(STABLE)
+    assert figures["pm_bare_pad_deg"] == pytest.approx(margin_of(two_pole), abs=0.05)
+    assert figures["pm_sw_pad_open_deg"] == pytest.approx(margin_of(open_loop), abs=0.05)
+    assert figures["pm_open_deg"] == pytest.approx(margin_of(open_loop), abs=0.05)
     assert figures["pm_open_load"] == 2
     assert figures["pm_sw_pad_open_deg_c0_0v5"] == figures["pm_sw_pad_open_deg"]
     assert figures["pm_bare_pad_deg_c0_0v5"] == figures["pm_bare_pad_deg"]
@@ -136,7 +166,7 @@ def test_unloaded_worst_load_in_either_order():
     for weak in (1, 2):
         loops = {1: two_pole, 2: two_pole}
         loops[weak] = lambda f: two_pole(f, p2=12e6)
-        figures = worst_loop(log([(0, 0.5, 6e6, -120.0)]), reader(loops))
+        figures = run([STABLE[0], (1, 0, 0.5, loops[1]), (2, 0, 0.5, loops[2])])
         assert figures["pm_open_load"] == weak
         assert figures["pm_open_deg"] == pytest.approx(margin_of(loops[weak]), abs=0.05)
 
@@ -162,24 +192,25 @@ def test_second_crossing_after_peaking_sets_the_margin():
     voltage, current = injection_tables(peaking)
     found = crossings(middlebrook(voltage, current))
     assert len(found) >= 2
-    figures = worst_loop(log([(0, 0.5, 6e6, -120.0)]), reader({1: two_pole, 2: peaking}))
+    figures = run([STABLE[0], STABLE[1], (2, 0, 0.5, peaking)])
     assert figures["pm_open_deg"] == pytest.approx(min(margin for f, margin in found))
     assert figures["pm_open_deg"] < 30
 
 
 def test_unloaded_gain_above_unity_at_the_end_fails():
     with pytest.raises(MeasureError):
-        worst_loop(log([(0, 0.5, 6e6, -120.0)]), reader({1: two_pole, 2: lambda f: 2.0}))
+        run([*STABLE[:2], (2, 0, 0.5, lambda f: 2.0)])
 
 
 def test_missing_unloaded_table_fails():
+    text = log([*STABLE, (2, 32, 0.5, open_loop)])
     with pytest.raises(MeasureError):
-        worst_loop(log([(0, 0.5, 6e6, -120.0)], unloaded=((1, 0, 0.5), (2, 32, 0.5))), reader(STABLE))
+        worst_loop(text, reader(STABLE))
 
 
 def test_missing_unloaded_load_fails():
     with pytest.raises(MeasureError):
-        worst_loop(log([(0, 0.5, 6e6, -120.0)], unloaded=((1, 0, 0.5),)), reader(STABLE))
+        run(STABLE[:2])
 
 
 def test_garbled_injection_table_fails():

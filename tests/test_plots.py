@@ -78,7 +78,7 @@ def test_open_loop_plot_from_both_runs(tmp_path):
     write_loop_tables(tmp_path, ["loop_l1_c32_1.2", "loop_l2_c32_1.2", "loop_l2_c0_0.5"])
     (tmp_path / "post.log").write_text("ugf_sw_pad_open_mhz = 9.5\npm_open_deg = 72.4\n")
     out = tmp_path / "open.png"
-    plots.plot_loop_open(tmp_path, out)
+    plots.plot_loop(tmp_path, out, "12")
     assert 0 < out.stat().st_size < 80_000
 
 
@@ -87,9 +87,9 @@ def test_open_loop_plot_without_its_current_run_fails(tmp_path):
     (tmp_path / "loop_l2_c32_1.2_i.txt").unlink()
     (tmp_path / "post.log").write_text("pm_open_deg = 72.4\n")
     with pytest.raises(plots.PlotError, match="no data"):
-        plots.plot_loop_open(tmp_path, tmp_path / "open.png")
+        plots.plot_loop(tmp_path, tmp_path / "open.png", "12")
 
 
 def test_open_loop_plot_without_tables_fails(tmp_path):
-    with pytest.raises(plots.PlotError, match="without the board"):
-        plots.plot_loop_open(tmp_path, tmp_path / "open.png")
+    with pytest.raises(plots.PlotError, match="no loop_l"):
+        plots.plot_loop(tmp_path, tmp_path / "open.png", "12")

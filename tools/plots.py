@@ -69,69 +69,49 @@ def save(figure, out):
     print(f"wrote {out} ({out.stat().st_size // 1024} kB)")
 
 
-def plot_loop(folder, out):
-    files = sorted(Path(folder).glob("loop_l0_c*_*.txt"))
+LOADS = {"0": ("board", "tab:blue"), "1": ("sw_pad closed, bare pad", "tab:green"), "2": ("sw_pad open", "tab:red")}
+
+
+def plot_loop(folder, out, loads):
+    """Loop gain of the given loads from each point's voltage and current runs, mid-scale at 1.2 V on top."""
+    files = sorted(Path(folder).glob(f"loop_l[{loads}]_c*_*_v.txt"))
     if not files:
-        raise PlotError(f"no loop_l0_c*_*.txt in {folder}; the loop bench writes them with its wrdata line")
+        raise PlotError(f"no loop_l[{loads}] tables in {folder}; the loop bench writes them")
     figures = read_figures(Path(folder) / "post.log")
-    figure, (gain_axis, phase_axis) = plt.subplots(2, 1, sharex=True, figsize=SIZE)
 
-    # Draw every code and input, mid-scale at 1.2 V on top
+    # Combine each point's two runs
+    curves = []
     for path in files:
-        match = re.fullmatch(r"loop_l0_c(\d+)_([\d.]+)\.txt", path.name)
-        table = read_wrdata(path)
-        frequency = column(table, "frequency", path)
-        main = match and match[1] == "32" and match[2] == "1.2"
-        style = {"color": "tab:blue", "linewidth": 1.6, "zorder": 3} if main else {"color": "0.7", "linewidth": 0.8}
-        label = "code 100000, 1.2 V" if main else None
-        gain_axis.semilogx(frequency, column(table, "mag", path), label=label, **style)
-        phase_axis.semilogx(frequency, column(table, "phase", path), **style)
-    gain_axis.plot([], [], color="0.7", linewidth=0.8, label="codes 000000, 111111; 0.5 and 1.8 V")
-
-    note = ""
-    if "ugf_mhz" in figures and "pm_deg" in figures:
-        note = f"least unity gain {figures['ugf_mhz']:.2f} MHz, least phase margin {figures['pm_deg']:.1f} deg"
-    finish_loop(gain_axis, phase_axis, note)
-    gain_axis.set_title(f"Follower loop with the board, loop bench at tt, run of {run_date(files[0])}", fontsize=9)
-    figure.tight_layout()
-    save(figure, out)
-
-
-def plot_loop_open(folder, out):
-    files = sorted(Path(folder).glob("loop_l[12]_c*_*_v.txt"))
-    if not files:
-        raise PlotError(f"no loop_l1 or loop_l2 tables in {folder}; the loop bench writes them without the board")
-    figures = read_figures(Path(folder) / "post.log")
-    figure, (gain_axis, phase_axis) = plt.subplots(2, 1, sharex=True, figsize=SIZE)
-
-    # Combine each point's voltage and current runs, mid-scale at 1.2 V on top
-    for path in files:
-        match = re.fullmatch(r"loop_l([12])_c(\d+)_([\d.]+)_v\.txt", path.name)
+        match = re.fullmatch(r"loop_l(\d)_c(\d+)_([\d.]+)_v\.txt", path.name)
         if not match:
             raise PlotError(f"{path.name} is not a loop table's name")
         try:
             loop = middlebrook(read_wrdata(path), read_wrdata(path.with_name(path.name[:-6] + "_i.txt")))
         except MeasureError as error:
             raise PlotError(f"{path}: {error}") from None
+        name, colour = LOADS[match[1]]
         main = match[2] == "32" and match[3] == "1.2"
-        colour = "tab:red" if match[1] == "2" else "tab:green"
-        style = {"color": colour, "linewidth": 1.6, "zorder": 3} if main else {"color": "0.7", "linewidth": 0.8}
-        label = ("sw_pad open" if match[1] == "2" else "sw_pad closed, bare pad") + ", code 100000, 1.2 V" if main else None
-        gain_axis.semilogx(loop["frequency"], loop["mag"], label=label, **style)
-        phase_axis.semilogx(loop["frequency"], loop["phase"], **style)
+        curves.append((loop["frequency"], loop["mag"], loop["phase"], f"{name}, code 100000, 1.2 V" if main else None, colour))
+
+    if loads == "0":
+        wanted, words = ("ugf_mhz", "pm_deg"), "least unity gain {:.2f} MHz, least phase margin {:.1f} deg"
+        title = "Follower loop with the board"
+    else:
+        wanted, words = ("ugf_sw_pad_open_mhz", "pm_open_deg"), "highest unity gain {:.1f} MHz (sw_pad open), least phase margin {:.1f} deg"
+        title = "Follower loop without the board"
+    note = words.format(*(figures[name] for name in wanted)) if all(name in figures for name in wanted) else ""
+    draw_loops(curves, note, f"{title}, loop bench at tt, run of {run_date(files[0])}", out)
+
+
+def draw_loops(curves, note, title, out):
+    """Gain and phase of each curve, the labelled ones on top and the rest in grey."""
+    figure, (gain_axis, phase_axis) = plt.subplots(2, 1, sharex=True, figsize=SIZE)
+    for frequency, mag, phase, label, colour in curves:
+        style = {"color": colour, "linewidth": 1.6, "zorder": 3} if label else {"color": "0.7", "linewidth": 0.8}
+        gain_axis.semilogx(frequency, mag, label=label, **style)
+        phase_axis.semilogx(frequency, phase, **style)
     gain_axis.plot([], [], color="0.7", linewidth=0.8, label="codes 000000, 111111; 0.5 and 1.8 V")
 
-    note = ""
-    if "ugf_sw_pad_open_mhz" in figures and "pm_open_deg" in figures:
-        note = (f"highest unity gain {figures['ugf_sw_pad_open_mhz']:.1f} MHz (sw_pad open), "
-                f"least phase margin {figures['pm_open_deg']:.1f} deg")
-    finish_loop(gain_axis, phase_axis, note)
-    gain_axis.set_title(f"Follower loop without the board, loop bench at tt, run of {run_date(files[0])}", fontsize=9)
-    figure.tight_layout()
-    save(figure, out)
-
-
-def finish_loop(gain_axis, phase_axis, note):
     gain_axis.axhline(0, color="black", linewidth=0.5)
     gain_axis.set_ylabel("loop gain (dB)")
     gain_axis.legend(fontsize=7, loc="lower left")
@@ -141,6 +121,9 @@ def finish_loop(gain_axis, phase_axis, note):
         phase_axis.text(0.99, 0.9, note, transform=phase_axis.transAxes, ha="right", va="top", fontsize=7)
     for axis in (gain_axis, phase_axis):
         axis.grid(True, which="both", linewidth=0.3)
+    gain_axis.set_title(title, fontsize=9)
+    figure.tight_layout()
+    save(figure, out)
 
 
 def plot_noise(folder, out):
@@ -243,8 +226,8 @@ def plot_model(pattern, out):
 
 def main(argv=None):
     plots = {
-        "loop": lambda args: plot_loop(args.loop, args.out / "loop_gain.png"),
-        "loop_open": lambda args: plot_loop_open(args.loop, args.out / "loop_gain_open.png"),
+        "loop": lambda args: plot_loop(args.loop, args.out / "loop_gain.png", "0"),
+        "loop_open": lambda args: plot_loop(args.loop, args.out / "loop_gain_open.png", "12"),
         "noise": lambda args: plot_noise(args.noise, args.out / "noise_spectrum.png"),
         "trim": lambda args: plot_trim(args.signoff / "trim", args.out / "trim_offsets.png"),
         "model": lambda args: plot_model(args.model, args.out / "model_step.png"),
