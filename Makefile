@@ -44,7 +44,7 @@ $(CORE_GDS): layout/pumob_core.tcl
 
 # merged extraction of the drawn core
 # Magic's capacitance-only extraction, as signoff extract writes it with the schematic's net names,
-# with each device's fingers merged: the benches of signoff/pumob.toml simulate 44 transistors and two MIM plates, not 293 fingers.
+# with each device's fingers merged: the benches of signoff/pumob.toml simulate 48 transistors and two MIM plates, not 305 fingers.
 CORE_MERGED := build/extracted/pumob_core_merged.spice
 
 extracted: $(CORE_MERGED)

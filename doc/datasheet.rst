@@ -364,16 +364,16 @@ The same CI run printed the figures below at tt, with their range over the four 
      - Range over corners
      - Bench
    * - Supply current in trim mode, both supplies
-     - 160.3 uA
-     - 118.2 (ss_cold) to 223.1 uA (ff_hot)
+     - 203.5 uA
+     - 149.6 (ss_cold) to 283.7 uA (ff_hot)
      - supply
    * - Supply current while disabled, both supplies
      - 0.145 uA
-     - 0.088 (ss_hot) to 0.324 uA (ff_hot)
+     - 0.089 (ss_hot) to 0.330 uA (ff_hot)
      - supply
    * - Supply current with vdd_logic removed, settled, normal and trim mode
-     - 0.0051 and 0.0058 uA
-     - worst 0.023 uA (ff_hot)
+     - 0.0051 and 0.0049 uA
+     - worst 0.028 uA (ff_hot)
      - supply
    * - Time sw_pad stays closed from the start of a 1 us fall of vdd_logic, normal mode
      - 613 ns
@@ -388,20 +388,36 @@ The same CI run printed the figures below at tt, with their range over the four 
      - 746 (ss_cold) to 905 uA (ff_hot)
      - startup
    * - Trim DAC step (bit 0), at the follower's input
-     - 0.733 mV
-     - 0.584 (ss_cold) to 0.941 mV (ff_hot)
+     - 0.807 mV
+     - 0.640 (ss_cold) to 1.039 mV (ff_hot)
      - dac
+   * - Phase margin with sw_pad open and with sw_pad closed onto a bare pad
+     - 61.6 and 62.2 deg
+     - worst 59.2 deg (ff_hot, sw_pad open)
+     - loop
+   * - Unity-gain frequency with sw_pad open
+     - 14.3 MHz
+     - 11.5 (ss_hot) to 16.6 MHz (ff_hot)
+     - loop
+   * - Pad wait, sw_fb closing to sw_pad starting to close
+     - 594 ns
+     - 340 (ff_hot) to 950 ns (ss_cold)
+     - function
+   * - Excursion of out past the input's settled level during the pad wait
+     - 41 mV
+     - 32 (ss_cold) to 47 mV (ff_hot)
+     - function
    * - Pad undershoot when trim mode ends
-     - 39 mV
-     - 26 (ff_hot) to 39 mV (tt)
+     - 6.5 mV
+     - 4.0 (ss_hot) to 6.9 mV (ss_cold)
      - function
    * - Kick at a 100 kohm channel when the mux closes onto it
-     - 166 mV
-     - 162 (ss_hot) to 166 mV (ff_hot)
+     - 206 mV
+     - 200 (ss_hot) to 206 mV (tt)
      - function
    * - Tracking error of channels 0 to 3 after trim
-     - 0.22, 0.26, 0.30, 0.32 mV
-     - worst 0.43 mV (ss_hot)
+     - 0.18, 0.24, 0.30, 0.34 mV
+     - worst 0.47 mV (ss_hot)
      - function
 
 The kick comes from the charge that the mux's common node holds from the previous channel. If you
@@ -413,22 +429,24 @@ Plots
 .. figure:: plots/loop_gain.png
 
    Loop gain and phase of the follower with the pad load, at codes 000000, 100000 and 111111 and
-   inputs of 0.5, 1.2 and 1.8 V. Loop bench at tt, CI run on a clean clone of b03c658, 2026-12-26.
+   inputs of 0.5, 1.2 and 1.8 V, from the probe's voltage and current runs combined. Loop bench at tt,
+   CI run on a clean clone of 980c436, 2026-12-26.
 
 .. figure:: plots/loop_gain_open.png
 
    Loop gain and phase of the follower with sw_pad open and with sw_pad closed onto a bare pad, at the
-   same codes and inputs, from the probe's voltage and current runs combined. Loop bench at tt.
+   same codes and inputs, from the probe's voltage and current runs combined. Loop bench at tt, CI run
+   on a clean clone of 980c436, 2026-12-26.
 
 .. figure:: plots/noise_spectrum.png
 
    Input-referred noise of the follower (.noise estimate) from 1 kHz to 10 MHz at code 100000 and
-   1.2 V in. Noise bench at tt, CI run on a clean clone of b03c658, 2026-12-26.
+   1.2 V in. Noise bench at tt, CI run on a clean clone of 980c436, 2026-12-26.
 
 .. figure:: plots/trim_offsets.png
 
    Untrimmed offset at code 100000 and signed offset after the search, for each of the 20 mismatch
-   samples at tt, ss_hot and ff_hot, each at 3.0 and 3.6 V and 27 C. Trim bench, CI run on a clean clone of b03c658, 2026-12-26.
+   samples at tt, ss_hot and ff_hot, each at 3.0 and 3.6 V and 27 C. Trim bench, CI run on a clean clone of 980c436, 2026-12-26.
 
 .. figure:: pumob_core_layout.png
 
@@ -446,7 +464,8 @@ on a 1 V supply, 8:1 steering mirrors and a 5 pF load, and Table I of that paper
 gain, 231.7 MHz of unity-gain bandwidth and 40 degrees of phase margin. PUMOB keeps the topology and
 K = 3, lowers the steering ratio to 2:1, and resizes every device for the sg13_hv devices, the 3.0 V
 minimum supply, flicker noise at 100 kHz, the pad load and stability without it. The sizes below are
-those of the netlist, and the currents those of the operating point at tt.
+those of the netlist, the currents those of the operating point at tt, and the figures those of the CI
+run on a clean clone of 980c436 unless named otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -508,9 +527,9 @@ those of the netlist, and the currents those of the operating point at tt.
    * - Load and compensation
      - 5 pF
      - 9.6 pF MIM on out through a 30/60 um transmission gate, and 20 pF behind 50 ohm
-     - With out unloaded the crossover sits near 14 MHz at tt, and the follower keeps at least 55.5
+     - With out unloaded the crossover sits near 14 MHz at tt, and the follower keeps at least 59.2
        degrees of phase margin with sw_pad open or the pad bare at every corner.
-       With the board it reaches 5.47 MHz with 79.7 degrees at tt, and at least 4.54 MHz (ss_hot). The
+       With the board it reaches 5.39 MHz with 79.1 degrees at tt, and at least 4.50 MHz (ss_hot). The
        gate opens in trim mode, so that the open-loop decision is as fast as without the capacitance.
        Its resistance, under 250 ohm, puts a zero far above the crossover.
 
@@ -521,12 +540,14 @@ The real-number SystemVerilog model (model/pumob.sv) describes the follower as a
 its measured small-signal transconductance, output resistance and output capacitance, limited by
 tanh to its measured source and sink currents. Part of its current (A_FAST) reaches the output at
 once and the rest through the mirror doublet (TAU_D), and all of it passes the non-dominant pole
-(TAU2). The output drives sw_pad and the pad load. The offset at code 100000, the average DAC step,
-the half-step cell, the Schmitt trips and vcm complete the trim loop.
+(TAU2). The output drives sw_pad and the pad load. In trim mode its output capacitance is the smaller
+COUT_TRIM, with the compensation switched out, and the held charge returns to out when trim mode ends.
+The offset at code 100000, the average DAC step, the half-step cell, the Schmitt trips and vcm
+complete the trim loop.
 
 The model bench takes every parameter from block runs at the same corner, on the extracted core. The
 follower is closed at DC for the offsets, the OTA's output is held for the transconductance and the
-output admittance, sw_pad carries 100 uA, and the Schmitt inverter's input is swept both ways. The
+output admittance in normal and in trim mode, sw_pad carries 100 uA, and the Schmitt inverter's input is swept both ways. The
 transconductance is fitted from 1 kHz to three times the loop's crossover. The bench then runs the
 settle bench's step on the transistors and on the model, and compares the worse of the rising and
 falling 0.1 % settling times.
@@ -551,7 +572,7 @@ and the second pole, times the impedance of its output node with sw_pad and the 
 .. figure:: plots/model_step.png
 
    Pad voltage for the settle bench's rising step on the transistors and on the model. Model bench at
-   tt, CI run on a clean clone of b03c658, 2026-12-26.
+   tt, CI run on a clean clone of 980c436, 2026-12-26.
 
 Control logic verification
 --------------------------

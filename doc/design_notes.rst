@@ -651,5 +651,11 @@ Trim run no cheaper without the ringing
         - same figures, but tt sample 2 stopped at the mux closing delay after trim exit
 
    Device evaluation is 87 of the 114 s, at about 3.5 ms an iteration. The deck is unchanged, since
-   every loosening that would halve the points stopped a run, and a single stopped run fails the
-   sign-off. chgtol 1e-14 alone has stopped a mismatch sample before (see the deck's comment).
+   every loosening that cut the points by more than a third stopped a run, and a single stopped run
+   fails the sign-off. chgtol 1e-14 alone has stopped a mismatch sample before (see the deck's comment).
+
+Supply run at ff_hot fell back to the transient operating point
+   In the CI run of 980c436 the supply bench's operating point at ff_hot failed dynamic and true gmin
+   stepping and source stepping, and ngspice took the configuration's transient operating point. The
+   other corners converged by dynamic gmin stepping, and every figure of the run is within its row.
+   The cause was not looked into.

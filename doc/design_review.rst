@@ -197,8 +197,8 @@ sign-off run. The plan was changed for every finding, and no limit was eased.
        place of 282), and the trim and function runs take a looser charge tolerance (1e-15 and 1e-14 C
        in place of 1e-16 C).
      - CPU seconds of every configuration printed by .ci/run (10,711 for the whole sign-off in the
-       clean-clone CI run of 10a34c6, and 18,315 on a slower machine in the clean-clone CI run of
-       b03c658, listed as cpu_budget in the pending list); the untrimmed offset and every row at tt on
+       clean-clone CI run of 10a34c6, and 18,170 on a slower machine in the clean-clone CI run of
+       980c436 with the resized OTA, listed as cpu_budget in the pending list); the untrimmed offset and every row at tt on
        both extractions in the design notes
    * - M3
      - The follower is compensated by the pad load alone. With sw_pad open it rings at tens of MHz, and

@@ -54,9 +54,9 @@ xm7p pd vbpc pm_p vdd sg13_hv_pmos w=96u l=1u ng=8 as=21.84p ad=18.24p ps=123.6u
 xm7n out vbpc pm_n vdd sg13_hv_pmos w=96u l=1u ng=8 as=21.84p ad=18.24p ps=123.6u pd=99.04u
 
 * compensation
-* 9.6 pF of MIM puts the crossover with out unloaded near 14 MHz at tt, with about 58 degrees of
+* 9.6 pF of MIM puts the crossover with out unloaded near 14 MHz at tt, with about 60 degrees of
 * margin, so the follower is stable with sw_pad open or an unprobed pad. With the board it adds to the
-* 20 pF, and the larger tail keeps the unity-gain frequency above 4.5 MHz at ss_hot. Two 40/80 um
+* 20 pF, and the larger tail keeps the unity-gain frequency at 4.5 MHz or more at ss_hot. Two 40/80 um
 * plates, since the kit allows at most 5625 um2 in one MIM.
 xcc_a cc_top vss cap_cmim w=40u l=80u
 xcc_b cc_top vss cap_cmim w=40u l=80u
