@@ -411,7 +411,8 @@ The same CI run printed the figures below at tt, with their range over the four 
      - 6.5 mV
      - 4.0 (ss_hot) to 6.9 mV (ss_cold)
      - function
-   * - Kick at a 100 kohm channel when the mux closes onto it
+   * - Kick at a channel behind 100 kohm with 1 pF on it, when the mux closes onto it from a channel
+       0.5 V away
      - 206 mV
      - 200 (ss_hot) to 206 mV (tt)
      - function
@@ -420,8 +421,10 @@ The same CI run printed the figures below at tt, with their range over the four 
      - worst 0.47 mV (ss_hot)
      - function
 
-The kick comes from the charge that the mux's common node holds from the previous channel. If you
-monitor a high-impedance node, such as a divider tap, allow it to recover after each change of sel.
+The kick comes from the charge that the mux's common node holds from the previous channel, so it
+grows with the step between the two channels and approaches the whole step on a node with little
+capacitance of its own. If you monitor a high-impedance node, such as a divider tap, allow it to
+recover after each change of sel.
 
 Plots
 -----

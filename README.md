@@ -218,7 +218,7 @@ CI run of 980c436, on the extracted core, unless named otherwise:
 | R4 | function bench with the clock stopped before trim mode ends: overlap 0 ns for every conflicting switch pair at every corner; startup bench with en high through the vdd_logic ramp: settled in 1.33 us |
 | R5, L2 | trim bench: sixth decision at 315.0 us, trim_result written on edge 6 |
 | R6 | drift bench, 10 mismatch samples at tt: worst 6.07 uV/C, sample 4 |
-| R7 | function bench: kick of 206 mV at the 100 kohm channel when the mux closes onto it |
+| R7 | function bench: kick of 206 mV at the channel behind 100 kohm with 1 pF, 0.5 V from the previous channel, when the mux closes onto it |
 | R8 | noise bench, largest contributions at 100 kHz on the merged extraction: the cross-mirror diode xm4b (7.4 nV/rtHz), the recycled half-pairs xm1a and xm2a (5.2 and 5.1), the folding side xm4a (4.4), the diode xm3b and the steering diode xm8a (4.3 each); the merged netlist names its devices xm0 to xm47, and the schematic names here are read from their nets |
 | R9, L1 | DAC bench: half-step current 1.001 times bit 0's; with the planted fault the row reads 0 |
 | L3 | function bench: 4.6 pA drawn from the tester's 10 kohm source |
