@@ -66,8 +66,8 @@ and the figures of those runs are in the README.
      - The mux common node holds the previous channel's voltage and kicks a 100 kohm divider tap when it
        closes onto it.
      - minor
-     - The kick is measured and stated with its conditions: 1 pF on the tap and a 0.5 V step from the
-       previous channel.
+     - The kick is measured and stated in the datasheet with the tap's capacitance and the step it was
+       measured with.
      - function bench, kick_mv at its 100 kohm channel
    * - R8
      - The noise budget had the flicker noise on the wrong devices and corner. hv NMOS flicker dominates
